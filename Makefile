@@ -1,0 +1,73 @@
+# -----------------------------------------------------------------------------
+# Makefile    nutwake build, tests and sign-off
+# -----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+STDLIB  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+export TMPDIR := /tmp
+
+.PHONY: all rtl gmid demo test unit signoff clean
+
+all: rtl gmid
+
+# ---------------------------------------------------------------- logic
+build/rtl/typ.lib: $(STDLIB)
+	mkdir -p build/rtl
+	cp $< $@
+
+build/rtl/decode.json: rtl/decode.sv tools/synth_decode.ys build/rtl/typ.lib
+	yosys -q -l build/rtl/synth.log -s tools/synth_decode.ys
+
+build/rtl/decode.spice: build/rtl/decode.json tools/decode_spice.py
+	$(PYTHON) tools/decode_spice.py $< $@
+
+build/rtl/decode_flat.v: build/rtl/decode.json
+	yosys -q -p "read_liberty -ignore_miss_func build/rtl/typ.lib; read_verilog build/rtl/decode.v; \
+	  hierarchy -top decode; flatten; opt_clean; write_verilog -noattr $@"
+
+rtl: build/rtl/decode.spice build/rtl/decode_flat.v
+
+# ---------------------------------------------------------------- sizing tables
+build/gmid/summary.md: tools/gmid.py
+	$(PYTHON) tools/gmid.py
+
+gmid: build/gmid/summary.md
+
+# ---------------------------------------------------------------- main job
+demo: rtl
+	$(SIGNOFF) sim signoff/nutwake.toml function --corner tt
+	$(PYTHON) tools/plot_function.py build/signoff/nutwake.sim.function/spec/function/tt doc/function_tt.png
+
+# ---------------------------------------------------------------- tests
+unit: rtl
+	$(PYTHON) -m unittest discover -s tests -v
+	mkdir -p build/tests
+	iverilog -g2012 -o build/tests/decode_rtl tests/decode_tb.sv rtl/decode.sv
+	vvp -n build/tests/decode_rtl | tee build/tests/decode_rtl.txt
+	grep -q '^PASS' build/tests/decode_rtl.txt
+	iverilog -g2012 -o build/tests/decode_gates tests/decode_tb.sv build/rtl/decode_flat.v
+	vvp -n build/tests/decode_gates | tee build/tests/decode_gates.txt
+	grep -q '^PASS' build/tests/decode_gates.txt
+
+signoff: rtl
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config 2>&1 | tee build/signoff-$$name.txt; \
+	  verdict=$$(tail -n 1 build/signoff-$$name.txt); \
+	  case "$$verdict" in \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	    *) echo "make: $$config ended with: $$verdict"; status=1 ;; \
+	  esac; \
+	done; \
+	echo "---------------------------------------------------------------- signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
+
+test: unit signoff
+
+clean:
+	rm -rf build

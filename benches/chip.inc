@@ -1,0 +1,45 @@
+* -----------------------------------------------------------------------------
+* chip.inc    whole-chain fixture: supplies, microphone, pins, loads
+* -----------------------------------------------------------------------------
+* The including deck sets gcode, rcode, tmode, asel, amp, tburst and tinj_amp.
+
+.include design/nutwake.spice
+
+* supplies and reference
+Vdd    vdd   0  {vdd}
+Vref   vref  0  {vref}
+
+* microphone, C_MIC from the acoustic source and C_P, 1 pF per side
+Vsp    src_p 0  dc 0 ac 1     sin(0 {amp} 1k {tburst} 0)
+Vsn    src_n 0  dc 0 ac 1 180 sin(0 {-amp} 1k {tburst} 0)
+Cmicp  src_p micp 0.8p
+Cmicn  src_n micn 0.8p
+Cpp    micp  0    0.2p
+Cpn    micn  0    0.2p
+
+* codes
+Vgc0   gc_0  0  {vdd*(gcode - 2*floor(gcode/2))}
+Vgc1   gc_1  0  {vdd*(floor(gcode/2) - 2*floor(gcode/4))}
+Vgc2   gc_2  0  {vdd*(floor(gcode/4) - 2*floor(gcode/8))}
+Vgc3   gc_3  0  {vdd*floor(gcode/8)}
+Vrc0   rc_0  0  {vdd*(rcode - 2*floor(rcode/2))}
+Vrc1   rc_1  0  {vdd*(floor(rcode/2) - 2*floor(rcode/4))}
+Vrc2   rc_2  0  {vdd*(floor(rcode/4) - 2*floor(rcode/8))}
+Vrc3   rc_3  0  {vdd*floor(rcode/8)}
+
+* test pins, tester tone on TINJ at 0.3 V
+Vtm    tm    0  {vdd*tmode}
+Vtinj  tinj  0  dc 0.3 sin(0.3 {tinj_amp} 1k 0 0)
+Vas0   asel_0 0 {vdd*(asel - 2*floor(asel/2))}
+Vas1   asel_1 0 {vdd*floor(asel/2)}
+Vclk   clk   0  0
+Vrstn  rstn  0  0
+
+* device under test
+X1     vdd 0 vref micp micn gc_0 gc_1 gc_2 gc_3 rc_0 rc_1 rc_2 rc_3
++      wup tm tinj asel_0 asel_1 atest clk rstn sdo done notrip nutwake
+
+* pin loads
+Cwup   wup   0  2p
+Catest atest 0  20p
+Ratest atest 0  1meg

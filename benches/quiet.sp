@@ -1,0 +1,38 @@
+WUP edges during 10 ms of a 1 kHz tone 6 dB below the lowest or the highest threshold, from the microphone
+
+* extreme 0 is GC = 15 with RC = 0, extreme 1 is GC = 0 with RC = 15
+.param gcode = {15*(1 - extreme)}
+.param rcode = {15*extreme}
+.param tmode = 0
+.param asel = 0
+.param tinj_amp = 0
+.param tburst = 0
+.param tstop = 10m
+.param overdrive_db = -6
+.param amp = 1m
+
+.include benches/chip.inc
+
+.csparam gcode_v = {gcode}
+.csparam rcode_v = {rcode}
+.csparam vref_v = {vref}
+.csparam overdrive_v = {overdrive_db}
+
+.option gmin=1e-15
+
+.control
+* tone level set at the gates, from the microphone's own divider
+ac lin 1 1k 1k
+let ratio = mag(v(micp) - v(micn)) / 2
+let vth_gate = 0.080 * 5^(rcode_v/15) * vref_v/0.9 / 10^((40 + 0.8*gcode_v)/20)
+let amp_src = 0.5 * vth_gate * 10^(overdrive_v/20) / ratio[0]
+alterparam amp = $&amp_src
+reset
+
+save v(wup)
+tran 2u {tstop} 0 5u
+set wr_singlescale
+set wr_vecnames
+wrdata wup.dat v(wup)
+.endc
+.end

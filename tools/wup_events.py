@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# wup_events.py    WUP assertions and wake delay from a transient
+# -----------------------------------------------------------------------------
+"""Read a WUP waveform written by ngspice's wrdata and print bench figures.
+
+The file holds a header line and columns of time and v(wup), as written with
+wr_singlescale and wr_vecnames. WUP counts as asserted above 60% of VDD and as
+released below 40%, so a slow edge that hovers near mid-rail counts once.
+"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+
+class WaveformError(Exception):
+    pass
+
+
+def read_waveform(path, column="v(wup)"):
+    """Time and voltage lists from a wrdata file, checked for order and size."""
+    text = Path(path).read_text().split("\n")
+    lines = [line.split() for line in text if line.strip()]
+    if len(lines) < 3:
+        raise WaveformError(f"{path}: fewer than two samples")
+    header = [name.lower() for name in lines[0]]
+    if header[0] != "time" or column not in header:
+        raise WaveformError(f"{path}: header {' '.join(lines[0])} lacks time or {column}")
+    index = header.index(column)
+    times, values = [], []
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(header):
+            raise WaveformError(f"{path}: line {number} has {len(words)} columns, not {len(header)}")
+        try:
+            time, value = float(words[0]), float(words[index])
+        except ValueError as error:
+            raise WaveformError(f"{path}: line {number}: {error}") from None
+        if not (math.isfinite(time) and math.isfinite(value)):
+            raise WaveformError(f"{path}: line {number} is not finite")
+        if times and time < times[-1]:
+            raise WaveformError(f"{path}: time runs backwards at line {number}")
+        times.append(time)
+        values.append(value)
+    return times, values
+
+
+def assertions(times, values, vdd, start, stop):
+    """Times at which WUP becomes asserted within [start, stop].
+
+    A WUP that is already asserted at start counts as one assertion at start.
+    """
+    if stop <= start:
+        raise WaveformError("the window is empty")
+    if times[0] > start or times[-1] < stop:
+        raise WaveformError(f"the waveform spans {times[0]:g} to {times[-1]:g} s, not the window {start:g} to {stop:g} s")
+    high, low = 0.6 * vdd, 0.4 * vdd
+    events = []
+    state = None
+    for time, value in zip(times, values):
+        if time < start:
+            continue
+        if time > stop:
+            break
+        if state is None:
+            state = value > high
+            if state:
+                events.append(time)
+            continue
+        if not state and value > high:
+            state = True
+            events.append(time)
+        elif state and value < low:
+            state = False
+    return events
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("file", help="wrdata file with time and v(wup)")
+    parser.add_argument("--vdd", type=float, default=None, help="supply in V (default: SIGNOFF_VDD)")
+    parser.add_argument("--quiet-from", type=float, help="start of the silent or sub-threshold window, s")
+    parser.add_argument("--quiet-to", type=float, help="end of that window, s")
+    parser.add_argument("--quiet-name", default="quiet_wakes")
+    parser.add_argument("--burst", type=float, help="start of the burst, s")
+    parser.add_argument("--burst-to", type=float, help="end of the window for the wake delay, s")
+    parser.add_argument("--delay-name", default="wake_us")
+    args = parser.parse_args(argv)
+
+    try:
+        vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+        times, values = read_waveform(args.file)
+        if args.quiet_from is not None:
+            quiet = assertions(times, values, vdd, args.quiet_from, args.quiet_to)
+            print(f"{args.quiet_name} = {len(quiet)}")
+        if args.burst is not None:
+            wakes = assertions(times, values, vdd, args.burst, args.burst_to)
+            if not wakes:
+                raise WaveformError(f"WUP never asserted between {args.burst:g} and {args.burst_to:g} s")
+            print(f"{args.delay_name} = {(wakes[0] - args.burst) * 1e6:.3f}")
+    except (WaveformError, KeyError, OSError, TypeError) as error:
+        print(f"wup_events: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
