@@ -38,6 +38,7 @@ gmid: build/gmid/summary.md
 
 # ---------------------------------------------------------------- main job
 demo: rtl
+	$(PYTHON) -m pip install -q -r requirements-plot.txt
 	$(SIGNOFF) sim signoff/nutwake.toml function --corner tt
 	$(PYTHON) tools/plot_function.py build/signoff/nutwake.sim.function/spec/function/tt doc/function_tt.png
 
