@@ -43,3 +43,10 @@ X1     vdd 0 vref micp micn gc_0 gc_1 gc_2 gc_3 rc_0 rc_1 rc_2 rc_3
 Cwup   wup   0  2p
 Catest atest 0  20p
 Ratest atest 0  1meg
+
+* convergence
+* The virtual grounds and gates hang on pseudo-resistors of 1e14 Ohm at tt,
+* and the operating point does not converge without a weak path to ground.
+* rshunt puts 1e-14 S on every node, 0.3% of the pseudo-resistor conductance
+* at fast_hot, and gmin stays at 1e-15.
+.option gmin=1e-15 rshunt=1e14 itl1=1000

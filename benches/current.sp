@@ -10,7 +10,6 @@ supply current from VDD and VREF at GC = RC = 8 in silence, TM = 0, from a trans
 
 .include benches/chip.inc
 
-.option gmin=1e-15
 
 .control
 save i(Vdd) i(Vref)

@@ -6,7 +6,6 @@ whole chain from the microphone at GC = RC = 8, WUP in silence and after a burst
 .param asel = 0
 .param tinj_amp = 0
 .param tburst = 3.5m
-.param tstop = 4.5m
 .param overdrive_db = 6
 .param amp = 1m
 
@@ -17,19 +16,18 @@ whole chain from the microphone at GC = RC = 8, WUP in silence and after a burst
 .csparam vref_v = {vref}
 .csparam overdrive_v = {overdrive_db}
 
-.option gmin=1e-15
 
 .control
 * burst level set at the gates, from the microphone's own divider
 ac lin 1 1k 1k
 let ratio = mag(v(micp) - v(micn)) / 2
 let vth_gate = 0.080 * 5^(rcode_v/15) * vref_v/0.9 / 10^((40 + 0.8*gcode_v)/20)
-let amp_src = 0.5 * vth_gate * 10^(overdrive_v/20) / ratio[0]
+let amp_src = 0.5 * vth_gate * 10^(overdrive_v/20) / ratio
 alterparam amp = $&amp_src
 reset
 
 save v(wup) v(micp) v(micn) v(x1.outp) v(x1.outn) v(x1.vthp) v(x1.vthn)
-tran 2u {tstop} 0 5u
+tran 2u 4.5m 0 5u
 set wr_singlescale
 set wr_vecnames
 wrdata wup.dat v(wup)

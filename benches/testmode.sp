@@ -18,7 +18,6 @@ test mode, 1 kHz tone on TINJ through the injection capacitors, read on ATEST at
 
 .csparam atest_design_v = {atest_design}
 
-.option gmin=1e-15
 
 .control
 save v(atest)

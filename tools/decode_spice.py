@@ -38,7 +38,11 @@ def convert(netlist, top, pins):
             name = bit_name(port, index, width)
             ports.append(name)
             if isinstance(bit, int):
+                if bit in names:
+                    sys.exit(f"decode_spice: ports {names[bit]} and {name} are one net; map a buffer between them")
                 names[bit] = name
+            else:
+                sys.exit(f"decode_spice: port {name} is tied to a constant; map a tie cell")
 
     def net(bit):
         if bit in names:
