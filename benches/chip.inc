@@ -1,13 +1,16 @@
 * -----------------------------------------------------------------------------
 * chip.inc    whole-chain fixture: supplies, microphone, pins, loads
 * -----------------------------------------------------------------------------
-* The including deck sets gcode, rcode, tmode, asel, amp, tburst and tinj_amp.
+* The including deck sets gcode, rcode, tmode, asel, amp, tburst and tinj_amp,
+* and may set supply_ramp = 1 after this file for a ramp of tramp from 0 V.
 
 .include design/nutwake.spice
 
 * supplies and reference
-Vdd    vdd   0  {vdd}
-Vref   vref  0  {vref}
+.param supply_ramp = 0
+.param tramp = 1m
+Vdd    vdd   0  dc {vdd}  pwl(0 {vdd*(1 - supply_ramp)}  {tramp} {vdd})
+Vref   vref  0  dc {vref} pwl(0 {vref*(1 - supply_ramp)} {tramp} {vref})
 
 * microphone, C_MIC from the acoustic source and C_P, 1 pF per side
 Vsp    src_p 0  dc 0 ac 1     sin(0 {amp} 1k {tburst} 0)

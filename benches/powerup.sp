@@ -5,19 +5,17 @@ whole chain from all nodes at 0 V through a 1 ms supply ramp to WUP after a burs
 .param tmode = 0
 .param asel = 0
 .param tinj_amp = 0
-.param tramp = 1m
 .param tburst = 3m
 .param overdrive_db = 6
 .param amp = 1m
 
 .include benches/chip.inc
 
-* supply ramp in place of the fixture's constant supplies
-.alter_supply
+.param supply_ramp = 1
+.param tramp = 1m
 .csparam gcode_v = {gcode}
 .csparam rcode_v = {rcode}
 .csparam vref_v = {vref}
-.csparam vdd_v = {vdd}
 .csparam overdrive_v = {overdrive_db}
 
 
@@ -30,12 +28,9 @@ let amp_src = 0.5 * vth_gate * 10^(overdrive_v/20) / ratio
 alterparam amp = $&amp_src
 reset
 
-* ramp both supplies from 0 V, the reference with VDD
-alter @Vdd[pwl] = [ 0 0 1m $&vdd_v ]
-alter @Vref[pwl] = [ 0 0 1m $&vref_v ]
-
 save v(wup) v(x1.s1p) v(x1.s1n) v(x1.outp) v(x1.outn) v(vdd)
-tran 2u 4m 0 5u uic
+* A comparator edge stalls the solver at a 5 us step, so the step stays at 0.5 us.
+tran 0.5u 4m 0 0.5u uic
 set wr_singlescale
 set wr_vecnames
 wrdata wup.dat v(wup)

@@ -28,7 +28,8 @@ alterparam amp = $&amp_src
 reset
 
 save v(wup)
-tran 2u 2m 0 5u
+* A comparator edge stalls the solver at a 5 us step, so the step stays at 0.5 us.
+tran 0.5u 2m 0 0.5u
 set wr_singlescale
 set wr_vecnames
 wrdata wup.dat v(wup)

@@ -1,0 +1,57 @@
+PGA gain from the follower outputs at 1 kHz for every gain code, and the -3 dB corners at GC = 15
+
+* -----------------------------------------------------------------------------
+* gain.sp    PGA gain error and bandwidth from the bench microphone
+* -----------------------------------------------------------------------------
+
+.param gcode = 15
+.param rcode = 0
+.param tmode = 0
+.param asel = 0
+.param tinj_amp = 0
+.param tburst = 0
+.param amp = 0
+
+.include benches/chip.inc
+
+* The corners rest on the pseudo-resistors, so gmin stays at 1e-15.
+* The virtual grounds hang on pseudo-resistors of 1e14 Ohm at tt and more at
+* slow_cold, and the operating point does not converge without a path to
+* ground. rshunt puts a noiseless 1e-14 S on every node, 0.3 % of the
+* pseudo-resistor conductance at fast_hot, and leaves gmin at 1e-15.
+.option gmin=1e-15 rshunt=1e14 itl1=1000
+
+.control
+* ---------------------------------------------------------------- every code
+let error_db = 0
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam gcode = $code
+  reset
+  ac lin 1 1k 1k
+  let gain_db = db(mag((v(x1.outp) - v(x1.outn)) / (v(x1.folp) - v(x1.foln))))
+  let gain_err = abs(gain_db - (40 + 0.8 * $code))
+  echo "gain_db_gc$code = $&gain_db"
+  if gain_err > error_db
+    let error_db = gain_err
+  end
+end
+echo "error_db = $&error_db"
+
+* ---------------------------------------------------------------- corners at GC = 15
+* Each corner is the outermost swept frequency whose gain is still within
+* 3 dB of the 1 kHz gain. A corner outside the sweep reads as the sweep end.
+alterparam gcode = 15
+reset
+ac dec 50 10m 10meg
+let gain = mag((v(x1.outp) - v(x1.outn)) / (v(x1.folp) - v(x1.foln)))
+let freq = real(frequency)
+meas ac g1k find gain at=1k
+let inband = gain ge g1k / sqrt(2)
+let below = freq le 1k
+let above = freq ge 1k
+let f_low_hz = vecmin(freq + 1e30 * (1 - inband * below))
+let f_high_hz = vecmax(freq * inband * above)
+echo "f_low_hz = $&f_low_hz"
+echo "f_high_hz = $&f_high_hz"
+.endc
+.end

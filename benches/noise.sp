@@ -1,0 +1,38 @@
+noise referred to the follower gates over 20 Hz to 10 kHz at GC = 15, estimated from .noise
+
+* -----------------------------------------------------------------------------
+* noise.sp    input-referred noise of the chain
+* -----------------------------------------------------------------------------
+
+.param gcode = 15
+.param rcode = 0
+.param tmode = 0
+.param asel = 0
+.param tinj_amp = 0
+.param tburst = 0
+.param amp = 0
+
+.include benches/chip.inc
+
+* KLU gives wrong .noise results, so the sparse solver is selected.
+* The virtual grounds hang on pseudo-resistors of 1e14 Ohm at tt and more at
+* slow_cold, and the operating point does not converge without a path to
+* ground. rshunt puts a noiseless 1e-14 S on every node, 0.3 % of the
+* pseudo-resistor conductance at fast_hot, and leaves gmin at 1e-15.
+.option gmin=1e-15 rshunt=1e14 itl1=1000 sparse
+
+.control
+* ---------------------------------------------------------------- gate to output gain
+ac dec 20 20 10k
+let gate_gain = mag((v(x1.outp) - v(x1.outn)) / (v(micp) - v(micn)))
+
+
+* ---------------------------------------------------------------- output noise
+noise v(x1.outp, x1.outn) Vsp dec 20 20 10k
+setplot noise1
+let vin_density = onoise_spectrum / ac1.gate_gain
+let vin_power = integ(vin_density^2)
+let vn_uvrms = sqrt(vin_power[length(vin_power) - 1]) * 1e6
+echo "vn_uvrms = $&vn_uvrms"
+.endc
+.end
