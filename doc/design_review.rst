@@ -40,8 +40,9 @@ severity, the fix now in the design, and the bench or run that covers it.
      - serious
      - Diode-connected MOS pseudo-resistors. Benches that rest on them set
        gmin to 1e-15.
-     - follower and gain benches; the planted fault short_pseudo_resistor
-       shows that f_bias_hz moves with the pseudo-resistor's size.
+     - follower and gain benches. The planted fault that shortens the
+       pseudo-resistor, to show that f_bias_hz moves with its size, is not
+       built yet and is listed in signoff/pending.
    * - 3
      - With Cinj = 100 fF against the fixed 1 pF microphone, the test-mode
        reading is 1.1 to 1.5 dB low at fast_hot.
@@ -110,3 +111,46 @@ severity, the fix now in the design, and the bench or run that covers it.
      - minor
      - bias_startup is timed from the end of each ramp.
      - startup bench.
+
+2 Cases from the second review
+------------------------------
+
+A second reading of the plan found two more cases. Each was simulated where
+the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - At slow_cold, from all nodes at 0 V and a 1 ms supply ramp, the
+       followers rise and Cin1 lifts stage 1's virtual grounds until the
+       thick-oxide input pair turns off. The pseudo-resistors then hold them
+       there for seconds, so the PGA does not amplify. The powerup bench
+       shows it: no WUP after a burst 6 dB above threshold, 2 ms after the
+       ramp, at slow_cold.
+     - serious
+     - Not fixed yet. Thick-oxide reset switches across each feedback
+       capacitor, held closed by a power-on reset until the followers have
+       settled, are the planned fix.
+     - powerup bench, rows powerup_wake and powerup_quiet (listed in
+       signoff/pending).
+   * - 14
+     - Entering test mode steps the floating bottom plate of Cinj by its
+       offset from TINJ's DC level. Through the divider and 100 of gain the
+       step reaches the PGA output and decays with time constants of tens of
+       milliseconds, so the controller's first decision after its 4096-cycle
+       wait can read a trip without a tone.
+     - serious
+     - The controller is not built yet. Its rule: after each TM edge, once
+       the test switches have settled, reset both PGA stages and release
+       them before the search starts. The injection PMOS well now sits on
+       TINJ, so the floating plate stays at TINJ's level (0.29 V at tt).
+     - a transistor-level run of a TM rise with an offset TINJ through the
+       first decision, listed in signoff/pending until the controller
+       exists.

@@ -44,3 +44,98 @@ Start-up figure too small to read
    0.08 us at fast_hot, which signoff refused as a figure that seems to lack
    its unit. The startup bench now carries the chip's gate load on vbp and
    vbn (150 PMOS and 50 NMOS units), which is also the real load.
+
+2 PGA
+-----
+
+Latched operating point
+   The first OTA settled with its outputs at VDD and the tail starved,
+   because the feedback pseudo-resistors carry the output level back to the
+   input pair. Fixed with loads that mirror a replica of the pair current and
+   a bleed of half a unit that turns the outputs low when the pair starves.
+
+Replica width
+   A replica pair 12 um wide instead of a sixth of the main pair (16 um) put
+   the pair in triode and held the outputs near 0.08 V. Fixed by sizing the
+   replica at a sixth.
+
+Low OTA gain
+   The first OTA gave 58.7 dB, because an sg13_lv NMOS has an intrinsic gain
+   of about 60 at L = 4 um. That alone cost 0.28 dB of gain error. Fixed
+   with cascoded loads, a 1 um input pair and long output drivers (79 dB at
+   tt).
+
+Common-mode loop out of range
+   Load mismatch in VDS put the output common mode at 0.07 to 0.14 V. Fixed
+   with a replica cascode, a 1:2 trim ratio and the bleed current.
+
+Pseudo-resistor capacitance
+   One pseudo-resistor of l = 15 um adds 18.7 fF across a 150 fF feedback
+   capacitor, about 1 dB of gain. Fixed with chains of short devices, whose
+   capacitance the feedback capacitors now include.
+
+Stage 2 common-mode phase margin
+   The second stage's common-mode loop had 44.4 degrees at tt with 0.6 pF of
+   compensation. Raised to 0.9 pF (51.2 degrees).
+
+3 Thresholds, comparators and test path
+---------------------------------------
+
+Comparator output stage
+   A small output NMOS (0.5 um by 3 um) let x leave balance before the output
+   switched, which moved the trips by -1.2 mV at tt and -2.9 mV at fast_hot.
+   Fixed by making the output device two copies of the mirror device.
+
+Hysteresis by a switched sink
+   A thin-oxide NMOS switch at VGS = 0 leaked nanoamperes at fast_hot and
+   left only 0.1 to 0.3 mV of hysteresis. Replaced by current steering.
+
+Hysteresis by current steering
+   The steering pair gave 1.7 mV of hysteresis at tt on its own, but every
+   whole-chain transient stalled with "timestep too small" at the first
+   comparator edge, with steps of 5 us and 0.5 us, other integration
+   methods, tolerances and shunts. Without the steering pair the chain runs.
+   This first cut has no hysteresis, and the comparator is listed as open.
+
+Device lengths beyond the model
+   Load and hysteresis devices of L = 24 um and 50 um lay outside the kit's
+   model range (10 um). They are now series stacks of devices within range.
+
+Single ladder strip length
+   One strip length gave 0.13 dB of rounding at a practical count. Strips of
+   4, 5 and 20 units bring it to 0.03 dB.
+
+Injection switch well
+   With the injection PMOS well on VDD the floating plate charged to 1.18 V
+   at fast_hot and would step the gate on entering test mode. The well is now
+   on TINJ.
+
+Thick-oxide switch length
+   A 0.3 um by 10 um thick-oxide NMOS was only 0.44 TOhm off at fast_hot, and
+   longer devices gave implausible on resistance. Each bottom-plate switch is
+   three 0.15 um by 10 um devices in series (4.7 TOhm off at fast_hot).
+
+Threshold bench by transient ramps
+   A 49 ms transient of slow ramps took 7.6 minutes per run and stalled at
+   comparator edges. The bench now finds each trip by a DC sweep in steps of
+   1% of VTH.
+
+4 Whole chain
+-------------
+
+Decode ports merged into one net
+   Yosys wired test_en straight to tm, so the SPICE subcircuit had two ports
+   on one net, and the test path's enable floated at 0.76 V with 16.7 uA of
+   crowbar current in the decode logic. The synthesis script now buffers
+   every port-to-port wire, and the netlist writer refuses two ports on one
+   net.
+
+Operating point of the whole chain
+   Newton iteration does not converge on the whole chain at gmin = 1e-15,
+   because the gates and virtual grounds hang on pseudo-resistors of 1e14 to
+   1e15 Ohm, 12 orders below the other conductances. ngspice then falls back
+   to a transient operating point, which leaves the virtual grounds wherever
+   the supply ramp put them. The chain benches set rshunt = 1e14, which
+   converges at tt and slow_cold but pulls the virtual grounds to 13 mV
+   (stage 1) and 27 mV (stage 2) instead of about 0.19 V at tt. The chain
+   still amplifies from that point, and the error is listed as open.

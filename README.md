@@ -1,0 +1,79 @@
+# nutwake
+
+nutwake is an always-on acoustic wake-up receiver for a low-power
+microcontroller, on IHP SG13G2. It watches a differential MEMS microphone and
+raises the interrupt WUP when sound crosses a programmable level. A thick-oxide
+PMOS source-follower pair buffers the microphone, two capacitive-feedback
+stages amplify by 40 to 52 dB in 16 steps of 0.8 dB (GC[3:0]), and two window
+comparators compare the output with ±VTH from an rppd ladder on the reference
+VREF (RC[3:0], 80 to 400 mV in 16 equal-dB steps). Gain is set by capacitor
+ratios and thresholds by resistor ratios, so the input-referred threshold,
+0.2 to 4 mV peak, depends on ratios only. A test mode injects a tester tone
+through on-chip capacitors and buffers one internal node to ATEST.
+
+```
+            TINJ ── TG ── Cinj ─┐   Cts ── switch ── VSS
+                                │
+  MICP ─┬─ pseudo-R ─ VSS       │          GC[3:0]              RC[3:0]
+        └───────────────── follower ─ Cin1 ─ OTA1 ─ Cin2 ─ OTA2 ──┬─ comp_pos ─┐
+  MICN ─┬─ pseudo-R ─ VSS    (hv PMOS)      Cf1        Cf2 bank   ├─ comp_neg ─┴─ OR ─ WUP
+        └───────────────── follower ─ Cin1 ─ OTA1 ─ Cin2 ─ OTA2 ──┘     ▲
+                                                                        │
+  VREF ── rppd ladder ── tap mux (VTHP, VTHN), VCMREF, VCM1 ─────────────┘
+  bias (constant-gm, start-up) ── all blocks      TM, ASEL ── test mux ── buffer ── ATEST
+```
+
+## 1 Results
+
+The figures below come from the sign-off run `signoff run signoff/nutwake.toml`
+of this revision (report in build/signoff/nutwake/report.json), at the typical
+corner (tt, 1.2 V, 27 C), on the schematic with the kit's junction areas and
+estimated wire loads. No block is drawn yet, so no figure is extracted, and
+no figure comes from the model, which is not built yet. Rows not met at some
+corner are listed in signoff/pending with their reason and best figure.
+
+RESULTS_TABLE
+
+## 2 Use
+
+The required tools are `signoff` (the project's sign-off command), ngspice 45,
+Yosys with read_slang, Icarus Verilog, Python 3 with NumPy (and Matplotlib for
+the plot), and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every
+failure is on the list in signoff/pending.
+
+The main job simulates the whole chain at typical with GC = RC = 8: silence,
+then a 1 kHz burst 6 dB above threshold. It prints WUP's response (wake_us,
+quiet_wakes) and writes doc/function_tt.png.
+
+    make demo
+
+The tests build the decode logic from source, run the unit tests and the
+decode testbench on the RTL and on the mapped netlist, then run `signoff run`
+on every configuration in signoff/ and print signoff/pending.
+
+    make test
+
+`.ci/run` installs what these need and runs `make test` from a clean clone.
+
+## 3 Files
+
+| Path | Contents |
+|---|---|
+| design/ | one SPICE subcircuit per block, nutwake.spice as the top level |
+| rtl/decode.sv | decode logic: GC thermometer, RC one-hot, ASEL decode, RC source select, WUP OR |
+| benches/ | ngspice testbenches, one per figure group; chip.inc is the whole-chain fixture |
+| signoff/ | sign-off configuration, the locked limits and the list of open items |
+| tools/ | gm/ID tables (gmid.py), decode synthesis and netlist writer, WUP measurement, plot |
+| tests/ | unit tests of the measurement code, the decode testbench, planted faults |
+| doc/ | design review table, design failures, plots |
+
+The decode logic is mapped to the kit's sg13g2 cells by Yosys
+(tools/synth_decode.ys) and written as build/rtl/decode.spice, which every
+whole-chain bench simulates as transistors. The controller is not built yet.
+The analog benches tie its outputs to their reset values with tie cells.
+
+Devices are sized from gm/ID tables that `make gmid` builds in ngspice at tt,
+slow_cold and fast_hot (build/gmid/summary.md). The kit's MOS wrappers derive
+junction areas and perimeters from W and the finger count, and every
+schematic carries estimated wire loads as the kit's cparasitic.
