@@ -139,3 +139,9 @@ Operating point of the whole chain
    converges at tt and slow_cold but pulls the virtual grounds to 13 mV
    (stage 1) and 27 mV (stage 2) instead of about 0.19 V at tt. The chain
    still amplifies from that point, and the error is listed as open.
+
+Minimum-length tap switches
+   With the 64 tap switches at L = 0.13 um the whole chain's operating point
+   did not converge at fast_hot, even with gmin at 1e-12 and node sets on the
+   bias lines. Blocks were added one by one until the tap mux was found to
+   break it. At L = 0.5 um it converges by dynamic gmin stepping.
