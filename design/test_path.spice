@@ -23,22 +23,25 @@ XCb_tsn  ts_n    vss     cparasitic c=10f
 * The NMOS carries the tone at 0.3 V. Both devices see a negative VGS when off,
 * so one of each is enough. The PMOS well sits on tinj, so the floating plate
 * stays near 0.3 V and entering test mode does not step the gate.
-XMinj_n  tinj    tm      inj_p   vss    sg13_hv_nmos w=0.15u l=10u ng=1
-XMinj_p  tinj    tmb     inj_p   tinj   sg13_hv_pmos w=0.15u l=10u ng=1
+XMinj_n  tinj    tm      inj_p   vss    sg13_hv_nmos w=0.3u  l=10u ng=1
+XMinj_p  tinj    tmb     inj_p   tinj   sg13_hv_pmos w=0.3u  l=10u ng=1
 
 * ---------------------------------------------------------------- bottom-plate switches
-* An off switch shunts its gate with about its own off resistance, so three
-* devices are stacked. The stack is 4.7 TOhm off at fast_hot and 2.4 MOhm on at
-* slow_cold.
-XMgn_a   inj_n   tm      gn_1    vss    sg13_hv_nmos w=0.15u l=10u ng=1
-XMgn_b   gn_1    tm      gn_2    vss    sg13_hv_nmos w=0.15u l=10u ng=1
-XMgn_c   gn_2    tm      vss     vss    sg13_hv_nmos w=0.15u l=10u ng=1
-XMtp_a   ts_p    tm      tp_1    vss    sg13_hv_nmos w=0.15u l=10u ng=1
-XMtp_b   tp_1    tm      tp_2    vss    sg13_hv_nmos w=0.15u l=10u ng=1
-XMtp_c   tp_2    tm      vss     vss    sg13_hv_nmos w=0.15u l=10u ng=1
-XMtn_a   ts_n    tm      tn_1    vss    sg13_hv_nmos w=0.15u l=10u ng=1
-XMtn_b   tn_1    tm      tn_2    vss    sg13_hv_nmos w=0.15u l=10u ng=1
-XMtn_c   tn_2    tm      vss     vss    sg13_hv_nmos w=0.15u l=10u ng=1
+* An off switch shunts its gate with about its own off resistance, so four
+* devices of the model's least width (0.3 um) are stacked. One is 0.44 TOhm
+* off at fast_hot, so the stack is about 1.8 TOhm.
+XMgn_a   inj_n   tm      gn_1    vss    sg13_hv_nmos w=0.3u  l=10u ng=1
+XMgn_b   gn_1    tm      gn_2    vss    sg13_hv_nmos w=0.3u  l=10u ng=1
+XMgn_c   gn_2    tm      gn_3    vss    sg13_hv_nmos w=0.3u  l=10u ng=1
+XMgn_d   gn_3    tm      vss     vss    sg13_hv_nmos w=0.3u  l=10u ng=1
+XMtp_a   ts_p    tm      tp_1    vss    sg13_hv_nmos w=0.3u  l=10u ng=1
+XMtp_b   tp_1    tm      tp_2    vss    sg13_hv_nmos w=0.3u  l=10u ng=1
+XMtp_c   tp_2    tm      tp_3    vss    sg13_hv_nmos w=0.3u  l=10u ng=1
+XMtp_d   tp_3    tm      vss     vss    sg13_hv_nmos w=0.3u  l=10u ng=1
+XMtn_a   ts_n    tm      tn_1    vss    sg13_hv_nmos w=0.3u  l=10u ng=1
+XMtn_b   tn_1    tm      tn_2    vss    sg13_hv_nmos w=0.3u  l=10u ng=1
+XMtn_c   tn_2    tm      tn_3    vss    sg13_hv_nmos w=0.3u  l=10u ng=1
+XMtn_d   tn_3    tm      vss     vss    sg13_hv_nmos w=0.3u  l=10u ng=1
 
 * ---------------------------------------------------------------- ATEST mux
 XMm0_n   outp    sel_0   amux    vss    sg13_lv_nmos w=0.3u  l=2u  ng=1

@@ -145,3 +145,15 @@ Minimum-length tap switches
    did not converge at fast_hot, even with gmin at 1e-12 and node sets on the
    bias lines. Blocks were added one by one until the tap mux was found to
    break it. At L = 0.5 um it converges by dynamic gmin stepping.
+
+Thick-oxide switches below the model's width
+   The test-path switches were 0.15 um wide, below the least width for which
+   the thick-oxide model holds (0.3 um). They are now 0.3 um wide, and each
+   bottom-plate stack has four devices instead of three, so that the stack
+   stays above 1 TOhm off at fast_hot.
+
+Operating point at fast_hot
+   With the tap switches fixed, the whole chain still does not converge at
+   fast_hot. Removing the test path and buffer makes it converge; the test
+   path's four-way ATEST mux alone, all switches off, is enough to break it.
+   This is open, and every row at fast_hot is listed until it is mended.
