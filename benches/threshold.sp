@@ -11,7 +11,8 @@ rising trip of every threshold code referred to the follower gates at GC = 0 and
 .param tinj_amp = 0
 .param tburst = 0
 .param amp = 0
-.param vd = 0
+.param xd = 0
+.param code_t = 0
 
 * ---------------------------------------------------------------- whole chain
 * Gain from the gates to the PGA output and the PGA output offset, per GC.
@@ -19,33 +20,39 @@ rising trip of every threshold code referred to the follower gates at GC = 0 and
 
 * ---------------------------------------------------------------- comparator side
 * A second copy of the ladder, tap mux, comparators and decode logic, with the
-* PGA outputs replaced by sources at VCMREF +- vd/2 behind 10 kOhm. The codes
-* come from the same RC pins as the chain.
-Vcm_t      cm_t    0      {7*vref/18}
-Vd_t       d_t     0      {vd}
-Ep_t       srcp_t  cm_t   d_t 0  0.5
-En_t       srcn_t  cm_t   d_t 0 -0.5
+* PGA outputs replaced by sources at VCMREF +- x VTH(code)/2 behind 10 kOhm.
+* Both x and the code are DC sources, so one nested sweep covers every code.
+* It has a supply of its own, so the chain can be switched off meanwhile.
+Vdd_t      vdd_t   0      {vdd}
+Vx_t       x_t     0      {xd}
+Vcode_t    code_t  0      {code_t}
+Bp_t       srcp_t  0      V = {7*vref/18} + 0.5 * v(x_t) * 0.080 * pow(5, v(code_t)/15) * {vref/0.9}
+Bn_t       srcn_t  0      V = {7*vref/18} - 0.5 * v(x_t) * 0.080 * pow(5, v(code_t)/15) * {vref/0.9}
 Rp_t       srcp_t  outp_t 10k
 Rn_t       srcn_t  outn_t 10k
-Xbias_t    vdd 0 vbp_t vbn_t bias
+Xbias_t    vdd_t 0 vbp_t vbn_t bias
 Xladder_t  vref 0
 +          tp_0 tp_1 tp_2 tp_3 tp_4 tp_5 tp_6 tp_7 tp_8 tp_9 tp_10 tp_11 tp_12 tp_13 tp_14 tp_15
 +          tn_0 tn_1 tn_2 tn_3 tn_4 tn_5 tn_6 tn_7 tn_8 tn_9 tn_10 tn_11 tn_12 tn_13 tn_14 tn_15
 +          vcmref_t vcm1_t ladder
-Xtaps_t    vdd 0
+Xtaps_t    vdd_t 0
 +          tp_0 tp_1 tp_2 tp_3 tp_4 tp_5 tp_6 tp_7 tp_8 tp_9 tp_10 tp_11 tp_12 tp_13 tp_14 tp_15
 +          tn_0 tn_1 tn_2 tn_3 tn_4 tn_5 tn_6 tn_7 tn_8 tn_9 tn_10 tn_11 tn_12 tn_13 tn_14 tn_15
 +          tap_sel_0 tap_sel_1 tap_sel_2 tap_sel_3 tap_sel_4 tap_sel_5 tap_sel_6 tap_sel_7 tap_sel_8 tap_sel_9 tap_sel_10 tap_sel_11 tap_sel_12 tap_sel_13 tap_sel_14 tap_sel_15
 +          tap_sel_b_0 tap_sel_b_1 tap_sel_b_2 tap_sel_b_3 tap_sel_b_4 tap_sel_b_5 tap_sel_b_6 tap_sel_b_7 tap_sel_b_8 tap_sel_b_9 tap_sel_b_10 tap_sel_b_11 tap_sel_b_12 tap_sel_b_13 tap_sel_b_14 tap_sel_b_15
 +          vthp_t vthn_t tap_mux
-Xpos_t     vdd 0 outp_t vthp_t vthn_t outn_t pos_t vbp_t vbn_t comparator
-Xneg_t     vdd 0 outn_t vthp_t vthn_t outp_t neg_t vbp_t vbn_t comparator
-Xdecode_t  gc_0 gc_1 gc_2 gc_3 rc_0 rc_1 rc_2 rc_3 0 0 0 0 0 0 0 0 pos_t neg_t
+Xpos_t     vdd_t 0 outp_t vthp_t vthn_t outn_t pos_t vbp_t vbn_t comparator
+Xneg_t     vdd_t 0 outn_t vthp_t vthn_t outp_t neg_t vbp_t vbn_t comparator
+Brc0_t     rc0_t   0      V = {vdd} * (floor(v(code_t) + 0.5) - 2 * floor((floor(v(code_t) + 0.5)) / 2))
+Brc1_t     rc1_t   0      V = {vdd} * (floor((floor(v(code_t) + 0.5)) / 2) - 2 * floor((floor(v(code_t) + 0.5)) / 4))
+Brc2_t     rc2_t   0      V = {vdd} * (floor((floor(v(code_t) + 0.5)) / 4) - 2 * floor((floor(v(code_t) + 0.5)) / 8))
+Brc3_t     rc3_t   0      V = {vdd} * floor((floor(v(code_t) + 0.5)) / 8)
+Xdecode_t  0 0 0 0 rc0_t rc1_t rc2_t rc3_t 0 0 0 0 0 0 0 0 pos_t neg_t
 +          en_t_0 en_t_1 en_t_2 en_t_3 en_t_4 en_t_5 en_t_6 en_t_7 en_t_8 en_t_9 en_t_10 en_t_11 en_t_12 en_t_13 en_t_14
 +          enb_t_0 enb_t_1 enb_t_2 enb_t_3 enb_t_4 enb_t_5 enb_t_6 enb_t_7 enb_t_8 enb_t_9 enb_t_10 enb_t_11 enb_t_12 enb_t_13 enb_t_14
 +          tap_sel_0 tap_sel_1 tap_sel_2 tap_sel_3 tap_sel_4 tap_sel_5 tap_sel_6 tap_sel_7 tap_sel_8 tap_sel_9 tap_sel_10 tap_sel_11 tap_sel_12 tap_sel_13 tap_sel_14 tap_sel_15
 +          tap_sel_b_0 tap_sel_b_1 tap_sel_b_2 tap_sel_b_3 tap_sel_b_4 tap_sel_b_5 tap_sel_b_6 tap_sel_b_7 tap_sel_b_8 tap_sel_b_9 tap_sel_b_10 tap_sel_b_11 tap_sel_b_12 tap_sel_b_13 tap_sel_b_14 tap_sel_b_15
-+          ms0_t ms1_t ms2_t ms3_t msb0_t msb1_t msb2_t msb3_t te_t teb_t wup_t vdd 0 decode
++          ms0_t ms1_t ms2_t ms3_t msb0_t msb1_t msb2_t msb3_t te_t teb_t wup_t vdd_t 0 decode
 
 .csparam vref_v = {vref}
 .csparam vdd_v = {vdd}
@@ -72,63 +79,64 @@ foreach code 0 15
 end
 
 * ---------------------------------------------------------------- trips per code
-* The differential input is swept in steps of 1% of VTH (0.09 dB), upward through
-* +VTH for comp_pos and downward through -VTH for comp_neg. The first rise of
-* each output is its trip, and a comparator that never rises reads 10 V, far
-* outside the row.
-alterparam gcode = 0
+* x is swept upward from 0.8 to 1.2 for comp_pos and downward from -0.8 to
+* -1.2 for comp_neg, in steps of 0.01 (0.09 dB), inside a sweep of the code.
+* The first rise of each output is its trip, and a comparator that never
+* rises reads x = 10, far outside the row. The chain's supply is off
+* meanwhile, since it plays no part in the trips.
+alter @Vdd[dc] = 0
+
+* comp_pos
+dc Vx_t 0.8 1.2 0.01 Vcode_t 0 15 1
+let up = v(pos_t) gt vdd_v / 2
+let x_all = real(v(x_t)) + 10 * (1 - up)
+let points = length(x_all) / 16
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam rcode = $code
-  reset
+  let first = $code * points
+  let last = first + points - 1
+  let x_trip = vecmin(x_all[first,last])
   let vth = 0.080 * 5^($code/15) * vref_v / 0.9
-  set vth_v = $&vth
-  let lo = 0.8 * vth
-  let hi = 1.2 * vth
-  let step = vth / 100
-  dc Vd_t $&lo $&hi $&step
-  let up = v(pos_t) gt vdd_v / 2
-  let trip = vecmin(real(v(d_t)) + 10 * (1 - up))
-  set trip_p = $&trip
-  let lo = -0.8 * $vth_v
-  let hi = -1.2 * $vth_v
-  let step = -$vth_v / 100
-  dc Vd_t $&lo $&hi $&step
-  let up = v(neg_t) gt vdd_v / 2
-  let trip = vecmax(real(v(d_t)) - 10 * (1 - up))
-  set trip_n = $&trip
-
-  let vth = $vth_v
-  let trip_p = $trip_p
-  let trip_n = $trip_n
-  let trip_p_mv = trip_p * 1000
-  let trip_n_mv = trip_n * 1000
-  echo "trip_mv_rc$code = $&trip_p_mv"
-  echo "trip_neg_mv_rc$code = $&trip_n_mv"
-
-  * comparator side alone
-  let e_cmp = abs(db(trip_p / vth))
-  let e_neg = abs(db(-trip_n / vth))
-  if e_neg > e_cmp
-    let e_cmp = e_neg
-  end
+  let trip = x_trip * vth
+  let trip_mv = trip * 1000
+  echo "trip_mv_rc$code = $&trip_mv"
+  let e_cmp = abs(db(abs(x_trip)))
   if e_cmp > $cmp_error_db
     set cmp_error_db = $&e_cmp
   end
+  let e_0 = abs(db((trip - ($offset_0)) / $gain_0 / (vth / 10^(40/20))))
+  let e_15 = abs(db((trip - ($offset_15)) / $gain_15 / (vth / 10^(52/20))))
+  if e_0 > $error_db
+    set error_db = $&e_0
+  end
+  if e_15 > $error_db
+    set error_db = $&e_15
+  end
+end
 
-  * referred to the gates at GC = 0 and GC = 15
-  let in_p0 = (trip_p - ($offset_0)) / $gain_0
-  let in_n0 = (-trip_n + ($offset_0)) / $gain_0
-  let in_p15 = (trip_p - ($offset_15)) / $gain_15
-  let in_n15 = (-trip_n + ($offset_15)) / $gain_15
-  let errors = abs(db(vector(4)*0 + 1))
-  let errors[0] = abs(db(in_p0 / (vth / 10^(40/20))))
-  let errors[1] = abs(db(in_n0 / (vth / 10^(40/20))))
-  let errors[2] = abs(db(in_p15 / (vth / 10^(52/20))))
-  let errors[3] = abs(db(in_n15 / (vth / 10^(52/20))))
-  let e = vecmax(errors)
-  echo "error_db_rc$code = $&e"
-  if e > $error_db
-    set error_db = $&e
+* comp_neg
+dc Vx_t -0.8 -1.2 -0.01 Vcode_t 0 15 1
+let up = v(neg_t) gt vdd_v / 2
+let x_all = real(v(x_t)) - 10 * (1 - up)
+let points = length(x_all) / 16
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let first = $code * points
+  let last = first + points - 1
+  let x_trip = vecmax(x_all[first,last])
+  let vth = 0.080 * 5^($code/15) * vref_v / 0.9
+  let trip = x_trip * vth
+  let trip_mv = trip * 1000
+  echo "trip_neg_mv_rc$code = $&trip_mv"
+  let e_cmp = abs(db(abs(x_trip)))
+  if e_cmp > $cmp_error_db
+    set cmp_error_db = $&e_cmp
+  end
+  let e_0 = abs(db((-trip + ($offset_0)) / $gain_0 / (vth / 10^(40/20))))
+  let e_15 = abs(db((-trip + ($offset_15)) / $gain_15 / (vth / 10^(52/20))))
+  if e_0 > $error_db
+    set error_db = $&e_0
+  end
+  if e_15 > $error_db
+    set error_db = $&e_15
   end
 end
 
