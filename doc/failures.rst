@@ -157,3 +157,10 @@ Operating point at fast_hot
    fast_hot. Removing the test path and buffer makes it converge; the test
    path's four-way ATEST mux alone, all switches off, is enough to break it.
    This is open, and every row at fast_hot is listed until it is mended.
+
+Output offset in mismatch samples
+   The threshold bench's first mismatch samples gave PGA output offsets of
+   -63 mV and -13 mV against a 2.5 mV budget. The virtual grounds' DC levels
+   rest on femtoampere leakage through pseudo-resistors of 1e15 Ohm at tt,
+   and in simulation also on the rshunt convergence aid, so a mismatch of
+   the pseudo-resistors moves them by tens of millivolts. Open.
