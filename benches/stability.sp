@@ -79,6 +79,8 @@ XCw_vthp   vthp   0      cparasitic c=10f
 XCw_vthn   vthn   0      cparasitic c=10f
 
 * ---------------------------------------------------------------- ATEST buffer
+* test_buffer_core is no cell of its own, so its file is included here.
+.include design/test_buffer.spice
 * The buffer sits on a bias copy of its own, in test mode, with its loop
 * broken at the feedback gate. The inductor closes the loop at DC, so the
 * operating point is that of the closed buffer, and the capacitor injects the

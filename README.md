@@ -25,14 +25,44 @@ through on-chip capacitors and buffers one internal node to ATEST.
 
 ## 1 Results
 
-The figures below come from the sign-off run `signoff run signoff/nutwake.toml`
-of this revision (report in build/signoff/nutwake/report.json), at the typical
-corner (tt, 1.2 V, 27 C), on the schematic with the kit's junction areas and
-estimated wire loads. No block is drawn yet, so no figure is extracted, and
-no figure comes from the model, which is not built yet. Rows not met at some
-corner are listed in signoff/pending with their reason and best figure.
+The table below gives each row at the typical corner (tt, 1.2 V, 27 C). Every
+figure is a schematic figure, with the kit's junction areas and estimated
+wire loads. No block is drawn yet, so no figure is extracted, and none comes
+from the model, which is not built yet. Run A is the sign-off run of `.ci/run`
+on a clean clone of this revision (build/signoff/nutwake/spec/values.csv);
+run B is `signoff sim signoff/nutwake.toml function testmode current
+stability startup follower --corner tt` on the same sources. Rows that miss
+at some corner are listed in signoff/pending with their reason and best
+figure. Every chain row misses fast_hot for now, because the whole chain's
+operating point does not converge there.
 
-RESULTS_TABLE
+| Row | Limit | tt | Run |
+|---|---|---|---|
+| function_typical (wake after a burst 6 dB over, GC = RC = 8) | at most 500 us | 98.4 us | B |
+| function_quiet_typical (WUP edges in silence) | 0 | 0 | B |
+| gain_error (worst of 16 codes) | at most 0.5 dB | 0.145 dB | A |
+| gain_low_corner (GC = 15) | at most 20 Hz | 0.060 Hz | A |
+| gain_high_corner (GC = 15) | at least 10 kHz | 50.1 kHz | A |
+| thd (800 mVpp differential, GC = 15) | at most -40 dBc | -41.9 dBc | A |
+| noise (gates, 20 Hz to 10 kHz, .noise estimate) | at most 25 uVrms | 18.1 uVrms | A |
+| threshold_error (16 codes, GC = 0 and 15) | at most 2 dB | 0.24 dB | A |
+| test_mode (ATEST against the design value) | at most 1 dB | 0.21 dB | B |
+| supply_current (VDD and VREF) | at most 18 uA | 12.1 uA | B |
+| bias_corner (gate pseudo-resistors on 1 pF) | at most 1 Hz | 0.022 Hz | B |
+| stability_stage1, stage2, cmfb, buffer | at least 45 deg | 77.0, 65.1, 58.9, 63.2 deg | B |
+| bias_startup (1 us and 1 ms ramps) | at most 500 us | 18.0 us | B |
+| wake_delay, wake_false, threshold_mismatch | | not yet run at tt on this revision | |
+
+The stretch rows are missed at tt: THD is -41.9 dBc against -50 dBc, and the
+noise is 18.1 uVrms against 15 uVrms. Note that the chain benches converge
+only with a weak shunt to ground on every node (rshunt = 1e14), which moves
+the virtual grounds at tt and sets bias_corner there. It is listed as open.
+
+The main function at tt is shown below: silence, then a burst 6 dB above
+the threshold at GC = RC = 8, with WUP rising within the first half period.
+The plot is written by `make demo` (tools/plot_function.py) from that run.
+
+![Whole chain at tt](doc/function_tt.png)
 
 ## 2 Use
 
