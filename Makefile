@@ -9,9 +9,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR := /tmp
 
-.PHONY: all rtl gmid demo test unit signoff clean
+.PHONY: all setup rtl gmid demo test unit signoff clean
 
 all: rtl gmid
+
+# ---------------------------------------------------------------- set-up
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 # ---------------------------------------------------------------- logic
 build/rtl/typ.lib: $(STDLIB)
@@ -37,13 +41,13 @@ build/gmid/summary.md: tools/gmid.py
 gmid: build/gmid/summary.md
 
 # ---------------------------------------------------------------- main job
-demo: rtl
+demo: setup rtl
 	$(PYTHON) -m pip install -q -r requirements-plot.txt
 	$(SIGNOFF) sim signoff/nutwake.toml function --corner tt
 	$(PYTHON) tools/plot_function.py build/signoff/nutwake.sim.function/spec/function/tt doc/function_tt.png
 
 # ---------------------------------------------------------------- tests
-unit: rtl
+unit: setup rtl
 	$(PYTHON) -m unittest discover -s tests -v
 	mkdir -p build/tests
 	iverilog -g2012 -o build/tests/decode_rtl tests/decode_tb.sv rtl/decode.sv
