@@ -30,8 +30,8 @@ figure is a schematic figure, with the kit's junction areas and estimated
 wire loads. No block is drawn yet, so no figure is extracted, and none comes
 from the model, which is not built yet. Run A is the sign-off run of `.ci/run`
 on a clean clone of this revision (build/signoff/nutwake/spec/values.csv);
-run B is `signoff sim signoff/nutwake.toml function testmode current
-stability startup follower --corner tt` on the same sources. Rows that miss
+run B is `signoff sim signoff/nutwake.toml BENCH --corner tt` for the
+bench of the row, on the same sources. Rows that miss
 at some corner are listed in signoff/pending with their reason and best
 figure. Every chain row misses fast_hot for now, because the whole chain's
 operating point does not converge there.
