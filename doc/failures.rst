@@ -159,8 +159,8 @@ Operating point at fast_hot
    This is open, and every row at fast_hot is listed until it is mended.
 
 Output offset in mismatch samples
-   The threshold bench's first mismatch samples gave PGA output offsets of
-   -63 mV and -13 mV against a 2.5 mV budget. The virtual grounds' DC levels
+   The threshold bench's mismatch samples gave PGA output offsets from
+   -80 mV to +44 mV against a 2.5 mV budget (eight samples of the CI run). The virtual grounds' DC levels
    rest on femtoampere leakage through pseudo-resistors of 1e15 Ohm at tt,
    and in simulation also on the rshunt convergence aid, so a mismatch of
    the pseudo-resistors moves them by tens of millivolts. Open.
