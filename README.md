@@ -51,7 +51,9 @@ operating point does not converge there.
 | bias_corner (gate pseudo-resistors on 1 pF) | at most 1 Hz | 0.022 Hz | B |
 | stability_stage1, stage2, cmfb, buffer | at least 45 deg | 77.0, 65.1, 58.9, 63.2 deg | B |
 | bias_startup (1 us and 1 ms ramps) | at most 500 us | 18.0 us | B |
-| wake_delay, wake_false, threshold_mismatch | | not yet run at tt on this revision | |
+| wake_delay (lowest, highest threshold) | at most 500 us | 105.7, 95.1 us | B |
+| wake_false (tone 6 dB below, 10 ms) | 0 | 0, 0 | B |
+| threshold_mismatch (20 samples) | at most 2 dB | 24.7 dB, worst of the first four samples | A |
 
 The stretch rows are missed at tt: THD is -41.9 dBc against -50 dBc, and the
 noise is 18.1 uVrms against 15 uVrms. Note that the chain benches converge
