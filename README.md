@@ -29,7 +29,8 @@ The table below gives each row at the typical corner (tt, 1.2 V, 27 C). Every
 figure is a schematic figure, with the kit's junction areas and estimated
 wire loads. No block is drawn yet, so no figure is extracted, and none comes
 from the model, which is not built yet. Run A is the sign-off run of `.ci/run`
-on a clean clone of this revision (build/signoff/nutwake/spec/values.csv);
+on a clean clone of commit c7b9d2b, whose circuits are those of this
+revision, read from its run logs before the run had finished;
 run B is `signoff sim signoff/nutwake.toml BENCH --corner tt` for the
 bench of the row, on the same sources. Rows that miss
 at some corner are listed in signoff/pending with their reason and best
