@@ -5,8 +5,12 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix now in the design. The
-runs named are schematic simulations at the corner given.
+Each entry gives what failed, its cause and the fix now in the design. Every
+figure is a schematic figure at the corner given. Figures in sections 1 to 3
+come from block-level ngspice decks run while each block was designed (a
+block with its bias and loads, outside signoff); those in section 4 and the
+mismatch offsets come from `signoff sim` runs of the named bench and from the
+CI run of commit c7b9d2b.
 
 1 Front end and bias
 --------------------
