@@ -47,9 +47,6 @@ Cwup   wup   0  2p
 Catest atest 0  20p
 Ratest atest 0  1meg
 
-* convergence
-* The virtual grounds and gates hang on pseudo-resistors of 1e14 Ohm at tt,
-* and the operating point does not converge without a weak path to ground.
-* rshunt puts 1e-14 S on every node, 0.3% of the pseudo-resistor conductance
-* at fast_hot, and gmin stays at 1e-15.
-.option gmin=1e-15 rshunt=1e14 itl1=1000
+* The virtual grounds and gates rest on TOhm pseudo-resistors, so gmin stays
+* at 1e-15 and no shunt is set.
+.option gmin=1e-15 itl1=1000

@@ -14,12 +14,10 @@ noise referred to the follower gates over 20 Hz to 10 kHz at GC = 15, estimated 
 
 .include benches/chip.inc
 
-* KLU gives wrong .noise results, so the sparse solver is selected.
-* The virtual grounds hang on pseudo-resistors of 1e14 Ohm at tt and more at
-* slow_cold, and the operating point does not converge without a path to
-* ground. rshunt puts a noiseless 1e-14 S on every node, 0.3 % of the
-* pseudo-resistor conductance at fast_hot, and leaves gmin at 1e-15.
-.option gmin=1e-15 rshunt=1e14 itl1=1000 sparse
+* The virtual grounds and gates rest on TOhm pseudo-resistors, so gmin stays
+* at 1e-15 and no shunt is set. KLU gives wrong .noise results, so the
+* sparse solver is selected.
+.option gmin=1e-15 itl1=1000 sparse
 
 .control
 * ---------------------------------------------------------------- gate to output gain

@@ -14,11 +14,9 @@ PGA THD at 800 mVpp differential output, 1 kHz, GC = 15, from a transient and ng
 
 .include benches/chip.inc
 
-* The virtual grounds hang on pseudo-resistors of 1e14 Ohm at tt and more at
-* slow_cold, and the operating point does not converge without a path to
-* ground. rshunt puts a noiseless 1e-14 S on every node, 0.3 % of the
-* pseudo-resistor conductance at fast_hot, and leaves gmin at 1e-15.
-.option gmin=1e-15 rshunt=1e14 itl1=1000
+* The virtual grounds and gates rest on TOhm pseudo-resistors, so gmin stays
+* at 1e-15 and no shunt is set.
+.option gmin=1e-15 itl1=1000
 
 .control
 * ---------------------------------------------------------------- source level
