@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR := /tmp
 
-.PHONY: all setup rtl gmid demo test unit signoff clean
+.PHONY: all setup rtl gmid layout demo test unit signoff clean
 
 all: rtl gmid
 
@@ -39,6 +39,15 @@ build/gmid/summary.md: tools/gmid.py
 	$(PYTHON) tools/gmid.py
 
 gmid: build/gmid/summary.md
+
+# ---------------------------------------------------------------- layout
+build/layout/pga_stage1.gds: layout/pga_stage1.py
+	$(PYTHON) layout/pga_stage1.py
+
+doc/pga_stage1_layout.png: build/layout/pga_stage1.gds layout/snapshot.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@
+
+layout: build/layout/pga_stage1.gds doc/pga_stage1_layout.png
 
 # ---------------------------------------------------------------- main job
 demo: setup rtl

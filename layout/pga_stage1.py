@@ -138,9 +138,9 @@ STACKS = [
     ("resistors", [
         ["vgp", "rp1", "rp2", "rp3", "outn", "tap"],
         ("fbp", False),
-        ["vgp", "rp1", "rp2", "rp3", "outn", "outp", "vgn", "rn1", "rn2", "rn3"],
+        ["vgp", "rp1", "rp2", "rp3", "outn", "outp", "rn3", "rn2", "rn1", "vgn"],
         ("fbn", True),
-        ["tap", "outp", "vgn", "rn1", "rn2", "rn3"],
+        ["tap", "vgn", "rn1", "rn2", "rn3", "outp"],
     ]),
 ]
 
@@ -150,8 +150,12 @@ WELL_BREAK = 3.2
 # Spines are vertical Metal4 wires that join the tracks of their net. The
 # left column serves the whole cell, the right one the OTA and its Miller
 # capacitors, and a local spine runs over the device that it names.
-LEFT = ["vss", "vdd", "vbp", "vcm1", "vgp", "vgn", "outp", "outn", "tail", "ta", "tb",
-        "rep", "vcas", "cmc", "cmr", "fp", "fn", "frep"]
+# Coupling from an output to a virtual ground adds to Cf, so the output
+# spines keep 15 um from the virtual grounds, which have quiet neighbours.
+LEFT = {"vss": -2.0, "vgp": -3.0, "vdd": -4.0, "vgn": -5.0, "vbp": -6.0, "vcm1": -6.8,
+        "tail": -7.6, "ta": -8.4, "tb": -9.2, "rep": -10.0, "vcas": -10.8, "cmc": -11.6,
+        "cmr": -12.4, "fp": -13.2, "fn": -14.0, "frep": -14.8, "outp": -20.0, "outn": -22.0,
+        "vbn": -24.0}
 RIGHT = ["xp", "outp", "xn", "outn"]
 LOCAL = {"rp1": "XRfp1b", "rp2": "XRfp2b", "rp3": "XRfp3b", "rn1": "XRfn2a", "rn2": "XRfn3a", "rn3": "XRfn4a"}
 
@@ -160,7 +164,11 @@ PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vcm1", "vbp", "vbn"]
 # ---------------------------------------------------------------- capacitor array
 # Nine columns by eight rows, the outer ring dummies. Cin1 units are paired
 # through the array centre, so each side's centroid is the centre, and the
-# two Cf units take the two centre cells.
+# two Cf units take the two centre cells. Bottom plates of the p side reach
+# the gap below their row and those of the n side the gap above, so the two
+# virtual-ground straps of a gap lie 1.85 um apart. The Cf top plates leave
+# through column gaps, Cfp upwards and Cfn downwards, so that what they
+# pass is the same for both sides.
 ARRAY_X = 0.0
 ACTIVE = [              # top row first
     "npnpnpn",
@@ -491,11 +499,15 @@ def draw_array(drawing, cells, tracks, base):
             if kind == "d":
                 continue
 
-            # bottom plate tab into the gap below, onto its strap
+            # bottom plate tab into the gap below or above, onto its strap
             top, bottom = CAPACITOR[kind]
-            strap = y - plate - (0.7 if bottom == "vgp" else 1.5)
             cx = x + UNIT / 2
-            drawing.metal(5, bottom, cx - 0.5, y - plate - 1.85, cx + 0.5, y)
+            if bottom == "vgp":
+                strap = y - plate - 0.5
+                drawing.metal(5, bottom, cx - 0.5, y - plate - 1.0, cx + 0.5, y)
+            else:
+                strap = y + UNIT + plate + 0.5
+                drawing.metal(5, bottom, cx - 0.5, y + UNIT, cx + 0.5, y + UNIT + plate + 1.0)
             drawing.via(4, bottom, cx, strap, land=0.4)
             drawing.via(3, bottom, cx, strap, land=0.4)
             track = tracks.setdefault((bottom, round(strap, 3)), Track(bottom, strap))
@@ -505,12 +517,14 @@ def draw_array(drawing, cells, tracks, base):
             if kind in "pn":
                 top_via2(drawing, cx, y + (2.5 if kind == "p" else 7.5))
             else:
-                gap_x = x + UNIT + (PITCH - UNIT) / 2 if kind == "F" else x - (PITCH - UNIT) / 2
-                end = base - plate - 3.0
+                upwards = kind == "F"
+                gap_x = x + UNIT + (PITCH - UNIT) / 2 if upwards else x - (PITCH - UNIT) / 2
+                end = base + 7 * PITCH + UNIT + plate + 3.0 if upwards else base - plate - 3.0
+                span = (base + 8 * PITCH, 1e9) if upwards else (-1e9, base)
                 drawing.metal(6, top, min(gap_x, cx) - 0.82, y + 4.0, max(gap_x, cx) + 0.82, y + 5.64)
-                drawing.metal(6, top, gap_x - 0.82, end, gap_x + 0.82, y + 5.64)
+                drawing.metal(6, top, gap_x - 0.82, min(end, y + 4.0), gap_x + 0.82, max(end, y + 5.64))
                 top_via(drawing, top, gap_x, end)
-                needs.append((top, gap_x, end, base))
+                needs.append((top, gap_x, end, span))
 
     # row straps for the top plates, out to the buses on the right
     right = ARRAY_X + 9 * PITCH
@@ -569,7 +583,7 @@ def draw_miller(drawing, cells, spine_x, x):
 class Spine:
     net: str
     x: float
-    below: float = 1e9
+    span: tuple = (-1e9, 1e9)
     reach: list = field(default_factory=list)
     low: float = 0.0
     high: float = 0.0
@@ -578,7 +592,7 @@ class Spine:
 def draw_spines(drawing, tracks, spines):
     """Extend the tracks to their net's spines and drop Via3 where they meet."""
     for spine in spines:
-        own = [t for t in tracks.values() if t.net == spine.net and t.y < spine.below]
+        own = [t for t in tracks.values() if t.net == spine.net and spine.span[0] < t.y < spine.span[1]]
         ys = [t.y for t in own] + spine.reach
         if not ys:
             raise SystemExit(f"spine {spine.net} has nothing to join")
@@ -634,21 +648,21 @@ def main():
     placed.update(more)
 
     # spines
-    spines = [Spine(net, -2.0 - index * 0.8) for index, net in enumerate(LEFT)]
+    spines = [Spine(net, x) for net, x in LEFT.items() if net != "vbn"]
     left = {spine.net: spine for spine in spines}
     right = {net: ota_right + 3.0 + index * 0.8 for index, net in enumerate(RIGHT)}
-    spines += [Spine(net, x, below=array_base) for net, x in right.items()]
+    spines += [Spine(net, x, span=(-1e9, array_base)) for net, x in right.items()]
     for net, name in LOCAL.items():
         device = placed[name]
         spines.append(Spine(net, device.x + 2.34))
-    for net, x, reach, below in needs:
+    for net, x, reach, span in needs:
         if x is None:
             spine = left[net]
             drawing.metal(5, net, spine.x - 0.4, reach - 0.4, ARRAY_X, reach + 0.4)
             drawing.via(4, net, spine.x, reach, land=0.4)
             spine.reach.append(reach)
         else:
-            spines.append(Spine(net, x, below=below, reach=[reach]))
+            spines.append(Spine(net, x, span=span, reach=[reach]))
     for net, y in draw_miller(drawing, cells, right, right["outn"] + 6.0):
         next(s for s in spines if s.net == net and s.x == right[net]).reach.append(y)
     draw_spines(drawing, tracks, spines)
@@ -659,7 +673,7 @@ def main():
         drawing.box(layer, *bounding(boxes))
 
     # port labels on the left spines; vbn reaches no device in the OTA
-    vbn = -2.0 - len(LEFT) * 0.8
+    vbn = LEFT["vbn"]
     drawing.metal(4, "vbn", vbn - WIRE / 2, 0.0, vbn + WIRE / 2, 2.0)
     drawing.label(4, "vbn", vbn, 1.0)
     for net in PORTS:
