@@ -33,86 +33,86 @@ PITCH = 14.0           # capacitor array pitch
 
 # ---------------------------------------------------------------- devices
 # One line per drawn PCell. Parallel parts of one schematic device (XM1a,
-# XM1b) are merged by LVS. A row lists its devices left to right, and "|"
-# in the net column starts a new well three microns on.
-#  row       name      pcell    w     l    ng  drain  gate   source
+# XM1b) are merged by LVS. A row lists its devices left to right, and a
+# PMOS whose bulk differs from its left neighbour's opens a new well.
+#  row       name       pcell      w     l    ng  drain    gate     source   bulk
 DEVICES = [
-    ("sink",   "XMd1",   "nmos",  2,    4,   2, "cmc",  "cmc", "vss"),
-    ("sink",   "XM3c",   "nmos",  1,    4,   1, "fp",   "cmc", "vss"),
-    ("sink",   "XM3_1",  "nmos",  1,    4,   1, "fp",   "rep", "vss"),
-    ("sink",   "XM4_1",  "nmos",  1,    4,   1, "fn",   "rep", "vss"),
-    ("sink",   "XM4_2",  "nmos",  1,    4,   1, "fn",   "rep", "vss"),
-    ("sink",   "XM3_2",  "nmos",  1,    4,   1, "fp",   "rep", "vss"),
-    ("sink",   "XMrep1", "nmos",  1,    4,   1, "frep", "rep", "vss"),
-    ("sink",   "XM3_3",  "nmos",  1,    4,   1, "fp",   "rep", "vss"),
-    ("sink",   "XM4_3",  "nmos",  1,    4,   1, "fn",   "rep", "vss"),
-    ("sink",   "XM4_4",  "nmos",  1,    4,   1, "fn",   "rep", "vss"),
-    ("sink",   "XM3_4",  "nmos",  1,    4,   1, "fp",   "rep", "vss"),
-    ("sink",   "XMrep2", "nmos",  1,    4,   1, "frep", "rep", "vss"),
-    ("sink",   "XM4_5",  "nmos",  1,    4,   1, "fn",   "rep", "vss"),
-    ("sink",   "XM3_5",  "nmos",  1,    4,   1, "fp",   "rep", "vss"),
-    ("sink",   "XM3_6",  "nmos",  1,    4,   1, "fp",   "rep", "vss"),
-    ("sink",   "XM4_6",  "nmos",  1,    4,   1, "fn",   "rep", "vss"),
-    ("sink",   "XM4c",   "nmos",  1,    4,   1, "fn",   "cmc", "vss"),
-    ("sink",   "XMd2",   "nmos",  2,    4,   2, "cmr",  "cmr", "vss"),
+    ("sink",    "XMd1",    "nmos",    2,    4,   2,  "cmc",   "cmc",   "vss",   "vss"),
+    ("sink",    "XM3c",    "nmos",    1,    4,   1,  "fp",    "cmc",   "vss",   "vss"),
+    ("sink",    "XM3_1",   "nmos",    1,    4,   1,  "fp",    "rep",   "vss",   "vss"),
+    ("sink",    "XM4_1",   "nmos",    1,    4,   1,  "fn",    "rep",   "vss",   "vss"),
+    ("sink",    "XM4_2",   "nmos",    1,    4,   1,  "fn",    "rep",   "vss",   "vss"),
+    ("sink",    "XM3_2",   "nmos",    1,    4,   1,  "fp",    "rep",   "vss",   "vss"),
+    ("sink",    "XMrep1",  "nmos",    1,    4,   1,  "frep",  "rep",   "vss",   "vss"),
+    ("sink",    "XM3_3",   "nmos",    1,    4,   1,  "fp",    "rep",   "vss",   "vss"),
+    ("sink",    "XM4_3",   "nmos",    1,    4,   1,  "fn",    "rep",   "vss",   "vss"),
+    ("sink",    "XM4_4",   "nmos",    1,    4,   1,  "fn",    "rep",   "vss",   "vss"),
+    ("sink",    "XM3_4",   "nmos",    1,    4,   1,  "fp",    "rep",   "vss",   "vss"),
+    ("sink",    "XMrep2",  "nmos",    1,    4,   1,  "frep",  "rep",   "vss",   "vss"),
+    ("sink",    "XM4_5",   "nmos",    1,    4,   1,  "fn",    "rep",   "vss",   "vss"),
+    ("sink",    "XM3_5",   "nmos",    1,    4,   1,  "fp",    "rep",   "vss",   "vss"),
+    ("sink",    "XM3_6",   "nmos",    1,    4,   1,  "fp",    "rep",   "vss",   "vss"),
+    ("sink",    "XM4_6",   "nmos",    1,    4,   1,  "fn",    "rep",   "vss",   "vss"),
+    ("sink",    "XM4c",    "nmos",    1,    4,   1,  "fn",    "cmc",   "vss",   "vss"),
+    ("sink",    "XMd2",    "nmos",    2,    4,   2,  "cmr",   "cmr",   "vss",   "vss"),
 
-    ("casc",   "XM6",    "nmos",  1.5,  8,   1, "outp", "xp",   "vss"),
-    ("casc",   "XM3k",   "nmos",  4,    1,   2, "xp",   "vcas", "fp"),
-    ("casc",   "XMrepk", "nmos",  1,    1,   1, "rep",  "vcas", "frep"),
-    ("casc",   "XMcb2",  "nmos",  0.4,  12,  1, "vcas", "vcas", "vss"),
-    ("casc",   "XM4k",   "nmos",  4,    1,   2, "xn",   "vcas", "fn"),
-    ("casc",   "XM8",    "nmos",  1.5,  8,   1, "outn", "xn",   "vss"),
+    ("casc",    "XM6",     "nmos",    1.5,  8,   1,  "outp",  "xp",    "vss",   "vss"),
+    ("casc",    "XM3k",    "nmos",    4,    1,   2,  "xp",    "vcas",  "fp",    "vss"),
+    ("casc",    "XMrepk",  "nmos",    1,    1,   1,  "rep",   "vcas",  "frep",  "vss"),
+    ("casc",    "XMcb2",   "nmos",    0.4,  12,  1,  "vcas",  "vcas",  "vss",   "vss"),
+    ("casc",    "XM4k",    "nmos",    4,    1,   2,  "xn",    "vcas",  "fn",    "vss"),
+    ("casc",    "XM8",     "nmos",    1.5,  8,   1,  "outn",  "xn",    "vss",   "vss"),
 
-    ("pair_b", "XM2rb",  "pmosHV", 8,   1,   1, "rep",  "vgn",  "tail"),
-    ("pair_b", "XM2b",   "pmosHV", 48,  1,   4, "xn",   "vgn",  "tail"),
-    ("pair_b", "XM1b",   "pmosHV", 48,  1,   4, "xp",   "vgp",  "tail"),
-    ("pair_b", "XM1rb",  "pmosHV", 8,   1,   1, "rep",  "vgp",  "tail"),
-    ("pair_a", "XM1ra",  "pmosHV", 8,   1,   1, "rep",  "vgp",  "tail"),
-    ("pair_a", "XM1a",   "pmosHV", 48,  1,   4, "xp",   "vgp",  "tail"),
-    ("pair_a", "XM2a",   "pmosHV", 48,  1,   4, "xn",   "vgn",  "tail"),
-    ("pair_a", "XM2ra",  "pmosHV", 8,   1,   1, "rep",  "vgn",  "tail"),
+    ("pair_b",  "XM2rb",   "pmosHV",  8,    1,   1,  "rep",   "vgn",   "tail",  "tail"),
+    ("pair_b",  "XM2b",    "pmosHV",  48,   1,   4,  "xn",    "vgn",   "tail",  "tail"),
+    ("pair_b",  "XM1b",    "pmosHV",  48,   1,   4,  "xp",    "vgp",   "tail",  "tail"),
+    ("pair_b",  "XM1rb",   "pmosHV",  8,    1,   1,  "rep",   "vgp",   "tail",  "tail"),
+    ("pair_a",  "XM1ra",   "pmosHV",  8,    1,   1,  "rep",   "vgp",   "tail",  "tail"),
+    ("pair_a",  "XM1a",    "pmosHV",  48,   1,   4,  "xp",    "vgp",   "tail",  "tail"),
+    ("pair_a",  "XM2a",    "pmosHV",  48,   1,   4,  "xn",    "vgn",   "tail",  "tail"),
+    ("pair_a",  "XM2ra",   "pmosHV",  8,    1,   1,  "rep",   "vgn",   "tail",  "tail"),
 
-    ("source", "XMbl1",  "pmos",  1,    4,   1, "xp",   "vbp", "vdd"),
-    ("source", "XM5a",   "pmos",  2,    4,   1, "outp", "vbp", "vdd"),
-    ("source", "XMtla",  "pmos",  2,    4,   1, "tail", "vbp", "vdd"),
-    ("source", "XM7a",   "pmos",  2,    4,   1, "outn", "vbp", "vdd"),
-    ("source", "XMtlb",  "pmos",  2,    4,   1, "tail", "vbp", "vdd"),
-    ("source", "XMta",   "pmos",  2,    4,   1, "ta",   "vbp", "vdd"),
-    ("source", "XMtlc",  "pmos",  2,    4,   1, "tail", "vbp", "vdd"),
-    ("source", "XM5b",   "pmos",  2,    4,   1, "outp", "vbp", "vdd"),
-    ("source", "XMtld",  "pmos",  2,    4,   1, "tail", "vbp", "vdd"),
-    ("source", "XM7b",   "pmos",  2,    4,   1, "outn", "vbp", "vdd"),
-    ("source", "XMtle",  "pmos",  2,    4,   1, "tail", "vbp", "vdd"),
-    ("source", "XMcb1",  "pmos",  2,    4,   1, "vcas", "vbp", "vdd"),
-    ("source", "XMtlf",  "pmos",  2,    4,   1, "tail", "vbp", "vdd"),
-    ("source", "XMtb",   "pmos",  2,    4,   1, "tb",   "vbp", "vdd"),
-    ("source", "XMtlg",  "pmos",  2,    4,   1, "tail", "vbp", "vdd"),
-    ("source", "XM5c",   "pmos",  2,    4,   1, "outp", "vbp", "vdd"),
-    ("source", "XM7c",   "pmos",  2,    4,   1, "outn", "vbp", "vdd"),
-    ("source", "XMbl2",  "pmos",  1,    4,   1, "xn",   "vbp", "vdd"),
+    ("source",  "XMbl1",   "pmos",    1,    4,   1,  "xp",    "vbp",   "vdd",   "vdd"),
+    ("source",  "XM5a",    "pmos",    2,    4,   1,  "outp",  "vbp",   "vdd",   "vdd"),
+    ("source",  "XMtla",   "pmos",    2,    4,   1,  "tail",  "vbp",   "vdd",   "vdd"),
+    ("source",  "XM7a",    "pmos",    2,    4,   1,  "outn",  "vbp",   "vdd",   "vdd"),
+    ("source",  "XMtlb",   "pmos",    2,    4,   1,  "tail",  "vbp",   "vdd",   "vdd"),
+    ("source",  "XMta",    "pmos",    2,    4,   1,  "ta",    "vbp",   "vdd",   "vdd"),
+    ("source",  "XMtlc",   "pmos",    2,    4,   1,  "tail",  "vbp",   "vdd",   "vdd"),
+    ("source",  "XM5b",    "pmos",    2,    4,   1,  "outp",  "vbp",   "vdd",   "vdd"),
+    ("source",  "XMtld",   "pmos",    2,    4,   1,  "tail",  "vbp",   "vdd",   "vdd"),
+    ("source",  "XM7b",    "pmos",    2,    4,   1,  "outn",  "vbp",   "vdd",   "vdd"),
+    ("source",  "XMtle",   "pmos",    2,    4,   1,  "tail",  "vbp",   "vdd",   "vdd"),
+    ("source",  "XMcb1",   "pmos",    2,    4,   1,  "vcas",  "vbp",   "vdd",   "vdd"),
+    ("source",  "XMtlf",   "pmos",    2,    4,   1,  "tail",  "vbp",   "vdd",   "vdd"),
+    ("source",  "XMtb",    "pmos",    2,    4,   1,  "tb",    "vbp",   "vdd",   "vdd"),
+    ("source",  "XMtlg",   "pmos",    2,    4,   1,  "tail",  "vbp",   "vdd",   "vdd"),
+    ("source",  "XM5c",    "pmos",    2,    4,   1,  "outp",  "vbp",   "vdd",   "vdd"),
+    ("source",  "XM7c",    "pmos",    2,    4,   1,  "outn",  "vbp",   "vdd",   "vdd"),
+    ("source",  "XMbl2",   "pmos",    1,    4,   1,  "xn",    "vbp",   "vdd",   "vdd"),
 
-    ("cmfb",   "XMa1",   "pmos",  2,    4,   1, "cmc",  "outp", "ta"),
-    ("cmfb",   "XMa2",   "pmos",  2,    4,   1, "cmr",  "vcm1", "ta"),
-    ("cmfb",   "XMb2",   "pmos",  2,    4,   1, "cmr",  "vcm1", "tb"),
-    ("cmfb",   "XMb1",   "pmos",  2,    4,   1, "cmc",  "outn", "tb"),
+    ("cmfb",    "XMa1",    "pmos",    2,    4,   1,  "cmc",   "outp",  "ta",    "ta"),
+    ("cmfb",    "XMa2",    "pmos",    2,    4,   1,  "cmr",   "vcm1",  "ta",    "ta"),
+    ("cmfb",    "XMb2",    "pmos",    2,    4,   1,  "cmr",   "vcm1",  "tb",    "tb"),
+    ("cmfb",    "XMb1",    "pmos",    2,    4,   1,  "cmc",   "outn",  "tb",    "tb"),
 
     # feedback pseudo-resistors, each pair's wells on its sources
-    ("fbp",    "XRfp1a", "pmosHV", 0.3, 4,   1, "rp1",  "rp1",  "vgp"),
-    ("fbp",    "XRfp1b", "pmosHV", 0.3, 4,   1, "vgp",  "vgp",  "rp1"),
-    ("fbp",    "XRfp2a", "pmosHV", 0.3, 4,   1, "rp2",  "rp2",  "rp1"),
-    ("fbp",    "XRfp2b", "pmosHV", 0.3, 4,   1, "rp1",  "rp1",  "rp2"),
-    ("fbp",    "XRfp3a", "pmosHV", 0.3, 4,   1, "rp3",  "rp3",  "rp2"),
-    ("fbp",    "XRfp3b", "pmosHV", 0.3, 4,   1, "rp2",  "rp2",  "rp3"),
-    ("fbp",    "XRfp4a", "pmosHV", 0.3, 4,   1, "outn", "outn", "rp3"),
-    ("fbp",    "XRfp4b", "pmosHV", 0.3, 4,   1, "rp3",  "rp3",  "outn"),
-    ("fbn",    "XRfn1a", "pmosHV", 0.3, 4,   1, "rn1",  "rn1",  "vgn"),
-    ("fbn",    "XRfn1b", "pmosHV", 0.3, 4,   1, "vgn",  "vgn",  "rn1"),
-    ("fbn",    "XRfn2a", "pmosHV", 0.3, 4,   1, "rn2",  "rn2",  "rn1"),
-    ("fbn",    "XRfn2b", "pmosHV", 0.3, 4,   1, "rn1",  "rn1",  "rn2"),
-    ("fbn",    "XRfn3a", "pmosHV", 0.3, 4,   1, "rn3",  "rn3",  "rn2"),
-    ("fbn",    "XRfn3b", "pmosHV", 0.3, 4,   1, "rn2",  "rn2",  "rn3"),
-    ("fbn",    "XRfn4a", "pmosHV", 0.3, 4,   1, "outp", "outp", "rn3"),
-    ("fbn",    "XRfn4b", "pmosHV", 0.3, 4,   1, "rn3",  "rn3",  "outp"),
+    ("fbp",     "XRfp1a",  "pmosHV",  0.3,  4,   1,  "rp1",   "rp1",   "vgp",   "vgp"),
+    ("fbp",     "XRfp1b",  "pmosHV",  0.3,  4,   1,  "vgp",   "vgp",   "rp1",   "rp1"),
+    ("fbp",     "XRfp2a",  "pmosHV",  0.3,  4,   1,  "rp2",   "rp2",   "rp1",   "rp1"),
+    ("fbp",     "XRfp2b",  "pmosHV",  0.3,  4,   1,  "rp1",   "rp1",   "rp2",   "rp2"),
+    ("fbp",     "XRfp3a",  "pmosHV",  0.3,  4,   1,  "rp3",   "rp3",   "rp2",   "rp2"),
+    ("fbp",     "XRfp3b",  "pmosHV",  0.3,  4,   1,  "rp2",   "rp2",   "rp3",   "rp3"),
+    ("fbp",     "XRfp4a",  "pmosHV",  0.3,  4,   1,  "outn",  "outn",  "rp3",   "rp3"),
+    ("fbp",     "XRfp4b",  "pmosHV",  0.3,  4,   1,  "rp3",   "rp3",   "outn",  "outn"),
+    ("fbn",     "XRfn1a",  "pmosHV",  0.3,  4,   1,  "rn1",   "rn1",   "vgn",   "vgn"),
+    ("fbn",     "XRfn1b",  "pmosHV",  0.3,  4,   1,  "vgn",   "vgn",   "rn1",   "rn1"),
+    ("fbn",     "XRfn2a",  "pmosHV",  0.3,  4,   1,  "rn2",   "rn2",   "rn1",   "rn1"),
+    ("fbn",     "XRfn2b",  "pmosHV",  0.3,  4,   1,  "rn1",   "rn1",   "rn2",   "rn2"),
+    ("fbn",     "XRfn3a",  "pmosHV",  0.3,  4,   1,  "rn3",   "rn3",   "rn2",   "rn2"),
+    ("fbn",     "XRfn3b",  "pmosHV",  0.3,  4,   1,  "rn2",   "rn2",   "rn3",   "rn3"),
+    ("fbn",     "XRfn4a",  "pmosHV",  0.3,  4,   1,  "outp",  "outp",  "rn3",   "rn3"),
+    ("fbn",     "XRfn4b",  "pmosHV",  0.3,  4,   1,  "rn3",   "rn3",   "outp",  "outp"),
 ]
 
 # ---------------------------------------------------------------- floorplan
@@ -223,6 +223,7 @@ class Placed:
     drain: str
     gate: str
     source: str
+    bulk: str
     hv: bool
     pmos: bool
     ports: list = field(default_factory=list)
@@ -348,17 +349,17 @@ def draw_device(drawing, device):
 def place_row(drawing, cells, row, flip, x, y):
     devices = []
     previous = None
-    for name, pcell, w, l, ng, drain, gate, source in ((d[1], *d[2:]) for d in DEVICES if d[0] == row):
+    for name, pcell, w, l, ng, drain, gate, source, bulk in (d[1:] for d in DEVICES if d[0] == row):
         cell = cells[pcell_name(pcell, w, l, ng)]
         pmos = pcell.startswith("pmos")
-        if previous and pmos and source != previous:
+        if previous and pmos and bulk != previous:
             x += WELL_BREAK
-        device = Placed(name, cell, x, y, flip, drain, gate, source, pcell.endswith("HV"), pmos)
+        device = Placed(name, cell, x, y, flip, drain, gate, source, bulk, pcell.endswith("HV"), pmos)
         drawing.cell.add(gdstk.Reference(cell, (snap(x), snap(y)), x_reflection=flip))
         draw_device(drawing, device)
         width = max(box[2] for box in shapes(cell, ACTIV))
         x += width + GAP
-        previous = source
+        previous = bulk
         devices.append(device)
     return devices
 
@@ -419,12 +420,12 @@ def build_stack(drawing, cells, items, x0, y0, tracks, wells, implants):
                 track = tracks.setdefault((port.net, round(target, 3)), Track(port.net, target))
                 track.x0, track.x1 = min(track.x0, port.x), max(track.x1, port.x)
 
-        # ties between the row and its source tracks, landed where sources cross
+        # ties between the row and its source tracks, landed where a source on the bulk crosses
         flip = content[0].flip
         side = above if flip else below
         groups = {}
         for device in content:
-            groups.setdefault(device.source, []).append(device)
+            groups.setdefault(device.bulk, []).append(device)
         for entry, slot_y in side:
             if entry != "tap":
                 continue
@@ -437,20 +438,19 @@ def build_stack(drawing, cells, items, x0, y0, tracks, wells, implants):
                 tie(drawing, kind_tap, net, left, right, slot_y, wells)
                 for device in group:
                     for port in device.ports:
-                        if port.net == net and port.up == flip:
+                        if port.net == net and port.up == flip and device.source == net:
                             drawing.via(1, net, port.x, slot_y + 0.25)
 
-        # wells and implants per source net
+        # wells per bulk net, implants per bulk net and row
         for device in content:
-            if not device.pmos:
-                continue
-            margin = 0.62 if device.hv else 0.31
-            for box in device.boxes[ACTIV]:
-                wells.setdefault(device.source, []).append(
-                    (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin))
+            if device.pmos:
+                margin = 0.62 if device.hv else 0.31
+                for box in device.boxes[ACTIV]:
+                    wells.setdefault(device.bulk, []).append(
+                        (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin))
             for layer in (PSD, TGO):
                 for box in device.boxes.get(layer, []):
-                    implants.setdefault((layer, device.source, index), []).append(box)
+                    implants.setdefault((layer, device.bulk, index), []).append(box)
     return y, placed
 
 
