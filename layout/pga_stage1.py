@@ -226,6 +226,7 @@ class Placed:
     bulk: str
     hv: bool
     pmos: bool
+    fingers: int = 1
     ports: list = field(default_factory=list)
     boxes: dict = field(default_factory=dict)
 
@@ -327,7 +328,6 @@ def draw_device(drawing, device):
     last = (fingers[-1][0] + fingers[-1][2]) / 2
     rect(None, first - 0.145, middle - 0.145, last + 0.13, middle + 0.145, device.gate, 1)
     gx, gy = at(first, middle)
-    drawing.via(1, device.gate, gx, gy)
     device.ports.append(Port(device.gate, gx, gy, not device.flip))
 
     # source and drain strips alternate
@@ -335,7 +335,6 @@ def draw_device(drawing, device):
         centre = (strip[0] + strip[2]) / 2
         net = device.source if index % 2 == 0 else device.drain
         x, y = at(centre, height / 2)
-        drawing.via(1, net, x, y)
         device.ports.append(Port(net, x, y, (index % 2 == 1) != device.flip))
 
     for layer in (NWELL, PSD, TGO, ACTIV):
@@ -346,20 +345,31 @@ def draw_device(drawing, device):
     device.top = height + 0.54
 
 
+def uses(net):
+    return sum(d[6:9].count(net) for d in DEVICES) + (net in PORTS)
+
+
 def place_row(drawing, cells, row, flip, x, y):
+    """Devices left to right. One whose source is its left neighbour's last
+    strip shares that strip, as in a series stack."""
     devices = []
-    previous = None
     for name, pcell, w, l, ng, drain, gate, source, bulk in (d[1:] for d in DEVICES if d[0] == row):
         cell = cells[pcell_name(pcell, w, l, ng)]
         pmos = pcell.startswith("pmos")
-        if previous and pmos and bulk != previous:
+        last = devices[-1] if devices else None
+        shared = last and ng == last.fingers == 1 and last.drain == source and last.bulk == bulk
+        if shared:
+            x -= GAP + 0.3
+        elif last and pmos and bulk != last.bulk:
             x += WELL_BREAK
-        device = Placed(name, cell, x, y, flip, drain, gate, source, bulk, pcell.endswith("HV"), pmos)
+        device = Placed(name, cell, x, y, flip, drain, gate, source, bulk, pcell.endswith("HV"), pmos, ng)
         drawing.cell.add(gdstk.Reference(cell, (snap(x), snap(y)), x_reflection=flip))
         draw_device(drawing, device)
-        width = max(box[2] for box in shapes(cell, ACTIV))
-        x += width + GAP
-        previous = bulk
+        if shared:
+            if uses(source) == 2:
+                last.ports.pop()
+            device.ports.pop(1)
+        x += max(box[2] for box in shapes(cell, ACTIV)) + GAP
         devices.append(device)
     return devices
 
@@ -415,6 +425,7 @@ def build_stack(drawing, cells, items, x0, y0, tracks, wells, implants):
                 if not own:
                     raise SystemExit(f"{device.name}: no track for {port.net} {'above' if port.up else 'below'}")
                 target = (min(own) if port.up else max(own)) + WIRE / 2
+                drawing.via(1, port.net, port.x, port.y)
                 drawing.metal(2, port.net, port.x - STUB / 2, port.y, port.x + STUB / 2, target)
                 drawing.via(2, port.net, port.x, target)
                 track = tracks.setdefault((port.net, round(target, 3)), Track(port.net, target))
@@ -426,20 +437,33 @@ def build_stack(drawing, cells, items, x0, y0, tracks, wells, implants):
         groups = {}
         for device in content:
             groups.setdefault(device.bulk, []).append(device)
-        for entry, slot_y in side:
-            if entry != "tap":
-                continue
+        taps = [slot_y for entry, slot_y in side if entry == "tap"]
+        for slot_y in taps[:1] if flip else taps[-1:]:
             for net, group in groups.items():
                 kind_tap = "n" if group[0].pmos else "p"
-                if kind_tap == "p" and net != "vss":
-                    continue
                 left = min(b[0] for d in group for b in d.boxes[ACTIV]) - 0.2
                 right = max(b[2] for d in group for b in d.boxes[ACTIV]) + 0.2
                 tie(drawing, kind_tap, net, left, right, slot_y, wells)
+                crossing = [port for device in group for port in device.ports
+                            if port.net == net and port.up == flip and device.source == net]
+                for port in crossing:
+                    drawing.via(1, net, port.x, slot_y + 0.25)
+                if crossing:
+                    continue
+
+                # no source on the bulk: stubs from mid-device to the nearest track of the net
+                own = [y for entry, y in side if entry == net]
+                if not own:
+                    raise SystemExit(f"{net} tie next to {group[0].name} has no track")
+                target = min(own, key=lambda y: abs(y - slot_y)) + WIRE / 2
                 for device in group:
-                    for port in device.ports:
-                        if port.net == net and port.up == flip and device.source == net:
-                            drawing.via(1, net, port.x, slot_y + 0.25)
+                    box = device.boxes[ACTIV][0]
+                    cx = (box[0] + box[2]) / 2
+                    drawing.via(1, net, cx, slot_y + 0.25)
+                    drawing.metal(2, net, cx - STUB / 2, slot_y + 0.25, cx + STUB / 2, target)
+                    drawing.via(2, net, cx, target)
+                    track = tracks.setdefault((net, round(target, 3)), Track(net, target))
+                    track.x0, track.x1 = min(track.x0, cx), max(track.x1, cx)
 
         # wells per bulk net, implants per bulk net and row
         for device in content:
