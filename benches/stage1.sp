@@ -5,6 +5,7 @@ stage 1 gain at 1 kHz from its input pins against the Cin1/Cf1 ratio
 * -----------------------------------------------------------------------------
 
 .include design/bias.spice
+.include design/resistor_bias.spice
 
 * The virtual grounds rest on TOhm pseudo-resistors, so gmin stays at 1e-15
 * and no shunt is set.
@@ -14,6 +15,7 @@ stage 1 gain at 1 kHz from its input pins against the Cin1/Cf1 ratio
 Vdd    vdd   0     {vdd}
 Vref   vref  0     {vref}
 Xbias  vdd   0     vbp   vbn   bias
+Xrbias vdd   0     vbp   vbpr  vbnr  resistor_bias
 
 * VCM1 is 2/9 of VREF from nine equal rppd segments
 XRv1   vref  v1    0     rppd  w=0.5u  l=20u
@@ -34,7 +36,8 @@ XRsp   srcp  inp   0     rppd  w=0.5u  l=58u
 XRsn   srcn  inn   0     rppd  w=0.5u  l=58u
 
 * ---------------------------------------------------------------- device under test
-X1     vdd   0     inp   inn   outp  outn  vcm1  vbp   vbn   pga_stage1
+* reset released, its gate on vss
+X1     vdd   0     inp   inn   outp  outn  vcm1  vbp   vbn   vbpr  vbnr  0     pga_stage1
 
 * stage 2's input capacitors, 2 pF a side
 XClp   outp  0     cap_cmim w=36.3u l=36.3u

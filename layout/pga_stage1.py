@@ -96,29 +96,63 @@ DEVICES = [
     ("cmfb",    "XMb2",    "pmos",    2,    4,   1,  "cmr",   "vcm1",  "tb",    "tb"),
     ("cmfb",    "XMb1",    "pmos",    2,    4,   1,  "cmc",   "outn",  "tb",    "tb"),
 
-    # feedback pseudo-resistors, each pair's wells on its sources
-    ("fbp",     "XRfp1a",  "pmosHV",  0.3,  4,   1,  "rp1",   "rp1",   "vgp",   "vgp"),
-    ("fbp",     "XRfp1b",  "pmosHV",  0.3,  4,   1,  "vgp",   "vgp",   "rp1",   "rp1"),
-    ("fbp",     "XRfp2a",  "pmosHV",  0.3,  4,   1,  "rp2",   "rp2",   "rp1",   "rp1"),
-    ("fbp",     "XRfp2b",  "pmosHV",  0.3,  4,   1,  "rp1",   "rp1",   "rp2",   "rp2"),
-    ("fbp",     "XRfp3a",  "pmosHV",  0.3,  4,   1,  "rp3",   "rp3",   "rp2",   "rp2"),
-    ("fbp",     "XRfp3b",  "pmosHV",  0.3,  4,   1,  "rp2",   "rp2",   "rp3",   "rp3"),
-    ("fbp",     "XRfp4a",  "pmosHV",  0.3,  4,   1,  "outn",  "outn",  "rp3",   "rp3"),
-    ("fbp",     "XRfp4b",  "pmosHV",  0.3,  4,   1,  "rp3",   "rp3",   "outn",  "outn"),
-    ("fbn",     "XRfn1a",  "pmosHV",  0.3,  4,   1,  "rn1",   "rn1",   "vgn",   "vgn"),
-    ("fbn",     "XRfn1b",  "pmosHV",  0.3,  4,   1,  "vgn",   "vgn",   "rn1",   "rn1"),
-    ("fbn",     "XRfn2a",  "pmosHV",  0.3,  4,   1,  "rn2",   "rn2",   "rn1",   "rn1"),
-    ("fbn",     "XRfn2b",  "pmosHV",  0.3,  4,   1,  "rn1",   "rn1",   "rn2",   "rn2"),
-    ("fbn",     "XRfn3a",  "pmosHV",  0.3,  4,   1,  "rn3",   "rn3",   "rn2",   "rn2"),
-    ("fbn",     "XRfn3b",  "pmosHV",  0.3,  4,   1,  "rn2",   "rn2",   "rn3",   "rn3"),
-    ("fbn",     "XRfn4a",  "pmosHV",  0.3,  4,   1,  "outp",  "outp",  "rn3",   "rn3"),
-    ("fbn",     "XRfn4b",  "pmosHV",  0.3,  4,   1,  "rn3",   "rn3",   "outp",  "outp"),
+    # feedback pseudo-resistors, two stacks of eight meeting at mid
+    ("fb_pa",   "XRfp_a1", "nmosHV",  0.3,  10,  1,  "pa1",   "gatep", "vgp",   "vss"),
+    ("fb_pa",   "XRfp_a2", "nmosHV",  0.3,  10,  1,  "pa2",   "gatep", "pa1",   "vss"),
+    ("fb_pa",   "XRfp_a3", "nmosHV",  0.3,  10,  1,  "pa3",   "gatep", "pa2",   "vss"),
+    ("fb_pa",   "XRfp_a4", "nmosHV",  0.3,  10,  1,  "pa4",   "gatep", "pa3",   "vss"),
+    ("fb_pa",   "XRfp_a5", "nmosHV",  0.3,  10,  1,  "pa5",   "gatep", "pa4",   "vss"),
+    ("fb_pa",   "XRfp_a6", "nmosHV",  0.3,  10,  1,  "pa6",   "gatep", "pa5",   "vss"),
+    ("fb_pa",   "XRfp_a7", "nmosHV",  0.3,  10,  1,  "pa7",   "gatep", "pa6",   "vss"),
+    ("fb_pa",   "XRfp_a8", "nmosHV",  0.3,  10,  1,  "midp",  "gatep", "pa7",   "vss"),
+    ("fb_pb",   "XRfp_b1", "nmosHV",  0.3,  10,  1,  "pb1",   "gatep", "outn",  "vss"),
+    ("fb_pb",   "XRfp_b2", "nmosHV",  0.3,  10,  1,  "pb2",   "gatep", "pb1",   "vss"),
+    ("fb_pb",   "XRfp_b3", "nmosHV",  0.3,  10,  1,  "pb3",   "gatep", "pb2",   "vss"),
+    ("fb_pb",   "XRfp_b4", "nmosHV",  0.3,  10,  1,  "pb4",   "gatep", "pb3",   "vss"),
+    ("fb_pb",   "XRfp_b5", "nmosHV",  0.3,  10,  1,  "pb5",   "gatep", "pb4",   "vss"),
+    ("fb_pb",   "XRfp_b6", "nmosHV",  0.3,  10,  1,  "pb6",   "gatep", "pb5",   "vss"),
+    ("fb_pb",   "XRfp_b7", "nmosHV",  0.3,  10,  1,  "pb7",   "gatep", "pb6",   "vss"),
+    ("fb_pb",   "XRfp_b8", "nmosHV",  0.3,  10,  1,  "midp",  "gatep", "pb7",   "vss"),
+    ("fb_na",   "XRfn_a1", "nmosHV",  0.3,  10,  1,  "na1",   "gaten", "vgn",   "vss"),
+    ("fb_na",   "XRfn_a2", "nmosHV",  0.3,  10,  1,  "na2",   "gaten", "na1",   "vss"),
+    ("fb_na",   "XRfn_a3", "nmosHV",  0.3,  10,  1,  "na3",   "gaten", "na2",   "vss"),
+    ("fb_na",   "XRfn_a4", "nmosHV",  0.3,  10,  1,  "na4",   "gaten", "na3",   "vss"),
+    ("fb_na",   "XRfn_a5", "nmosHV",  0.3,  10,  1,  "na5",   "gaten", "na4",   "vss"),
+    ("fb_na",   "XRfn_a6", "nmosHV",  0.3,  10,  1,  "na6",   "gaten", "na5",   "vss"),
+    ("fb_na",   "XRfn_a7", "nmosHV",  0.3,  10,  1,  "na7",   "gaten", "na6",   "vss"),
+    ("fb_na",   "XRfn_a8", "nmosHV",  0.3,  10,  1,  "midn",  "gaten", "na7",   "vss"),
+    ("fb_nb",   "XRfn_b1", "nmosHV",  0.3,  10,  1,  "nb1",   "gaten", "outp",  "vss"),
+    ("fb_nb",   "XRfn_b2", "nmosHV",  0.3,  10,  1,  "nb2",   "gaten", "nb1",   "vss"),
+    ("fb_nb",   "XRfn_b3", "nmosHV",  0.3,  10,  1,  "nb3",   "gaten", "nb2",   "vss"),
+    ("fb_nb",   "XRfn_b4", "nmosHV",  0.3,  10,  1,  "nb4",   "gaten", "nb3",   "vss"),
+    ("fb_nb",   "XRfn_b5", "nmosHV",  0.3,  10,  1,  "nb5",   "gaten", "nb4",   "vss"),
+    ("fb_nb",   "XRfn_b6", "nmosHV",  0.3,  10,  1,  "nb6",   "gaten", "nb5",   "vss"),
+    ("fb_nb",   "XRfn_b7", "nmosHV",  0.3,  10,  1,  "nb7",   "gaten", "nb6",   "vss"),
+    ("fb_nb",   "XRfn_b8", "nmosHV",  0.3,  10,  1,  "midn",  "gaten", "nb7",   "vss"),
+
+    # pseudo-resistor drive and reset switches
+    ("drive_n", "XMrp",    "nmosHV",  0.3,  1,   1,  "vgp",   "rst",   "outn",  "vss"),
+    ("drive_n", "XDp_rep", "nmosHV",  200,  0.5, 20, "gatep", "gatep", "copyp", "vss"),
+    ("drive_n", "XDp_k",   "nmosHV",  1,    4,   2,  "copyp", "vbnr",  "vss",   "vss"),
+    ("drive_n", "XDn_k",   "nmosHV",  1,    4,   2,  "copyn", "vbnr",  "vss",   "vss"),
+    ("drive_n", "XDn_rep", "nmosHV",  200,  0.5, 20, "gaten", "gaten", "copyn", "vss"),
+    ("drive_n", "XMrn",    "nmosHV",  0.3,  1,   1,  "vgn",   "rst",   "outp",  "vss"),
+    ("drive_p", "XDp_f1",  "pmosHV",  10,   1,   2,  "vss",   "midp",  "rdp",   "rdp"),
+    ("drive_p", "XDp_f2",  "pmosHV",  10,   1,   2,  "copyp", "copyp", "rdp",   "rdp"),
+    ("drive_p", "XDp_sr",  "pmosHV",  1,    4,   2,  "rdp",   "vbpr",  "vdd",   "vdd"),
+    ("drive_p", "XDp_sg",  "pmosHV",  0.5,  4,   1,  "gatep", "vbpr",  "vdd",   "vdd"),
+    ("drive_p", "XDn_sg",  "pmosHV",  0.5,  4,   1,  "gaten", "vbpr",  "vdd",   "vdd"),
+    ("drive_p", "XDn_sr",  "pmosHV",  1,    4,   2,  "rdn",   "vbpr",  "vdd",   "vdd"),
+    ("drive_p", "XDn_f2",  "pmosHV",  10,   1,   2,  "copyn", "copyn", "rdn",   "rdn"),
+    ("drive_p", "XDn_f1",  "pmosHV",  10,   1,   2,  "vss",   "midn",  "rdn",   "rdn"),
 ]
 
 # ---------------------------------------------------------------- floorplan
 # Each stack is built bottom up from channels and rows. A channel lists its
-# tracks bottom up, and "tap" places a well or substrate tie that the
-# sources crossing it land on. A flipped row has its sources on top.
+# tracks bottom up, and "tap" places the well or substrate tie of the row
+# beside it. Sources on the bulk that cross the tie land on it, and a tie
+# that none crosses gets stubs to the nearest track of its net. A flipped
+# row has its sources on top.
 STACKS = [
     ("ota", [
         ["vss", "tap"],
@@ -136,11 +170,20 @@ STACKS = [
         ["tap", "ta", "tb"],
     ]),
     ("resistors", [
-        ["vgp", "rp1", "rp2", "rp3", "outn", "tap"],
-        ("fbp", False),
-        ["vgp", "rp1", "rp2", "rp3", "outn", "outp", "rn3", "rn2", "rn1", "vgn"],
-        ("fbn", True),
-        ["tap", "vgn", "rn1", "rn2", "rn3", "outp"],
+        ["vgp", "vss", "tap"],
+        ("fb_pa", False),
+        ["gatep", "midp"],
+        ("fb_pb", True),
+        ["tap", "vss", "outn", "vss", "vgn", "tap"],
+        ("fb_na", False),
+        ["gaten", "midn"],
+        ("fb_nb", True),
+        ["tap", "vss", "outp", "copyp", "copyn", "outn", "vss", "tap"],
+        ("drive_n", False),
+        ["vgp", "rst", "vgn", "vbnr", "gatep", "gaten", "copyp", "copyn",
+         "copyp", "copyn", "gatep", "gaten", "vbpr", "rdp", "rdn", "midp", "midn", "vss"],
+        ("drive_p", True),
+        ["tap", "rdp", "vdd", "rdn"],
     ]),
 ]
 
@@ -149,17 +192,18 @@ WELL_BREAK = 3.2
 
 # Spines are vertical Metal4 wires that join the tracks of their net. The
 # left column serves the whole cell, the right one the OTA and its Miller
-# capacitors, and a local spine runs over the device that it names.
+# capacitors, and local spines right of the resistor rows join their nodes.
 # Coupling from an output to a virtual ground adds to Cf, so the output
 # spines keep 15 um from the virtual grounds, which have quiet neighbours.
 LEFT = {"vss": -2.0, "vgp": -3.0, "vdd": -4.0, "vgn": -5.0, "vbp": -6.0, "vcm1": -6.8,
         "tail": -7.6, "ta": -8.4, "tb": -9.2, "rep": -10.0, "vcas": -10.8, "cmc": -11.6,
-        "cmr": -12.4, "fp": -13.2, "fn": -14.0, "frep": -14.8, "outp": -20.0, "outn": -22.0,
-        "vbn": -24.0}
+        "cmr": -12.4, "fp": -13.2, "fn": -14.0, "frep": -14.8, "vbpr": -16.0, "vbnr": -16.8,
+        "rst": -17.6, "outp": -20.0, "outn": -22.0, "vbn": -24.0}
 RIGHT = ["xp", "outp", "xn", "outn"]
-LOCAL = {"rp1": "XRfp1b", "rp2": "XRfp2b", "rp3": "XRfp3b", "rn1": "XRfn2a", "rn2": "XRfn3a", "rn3": "XRfn4a"}
+LOCAL = {"gatep": 88.0, "midp": 88.8, "gaten": 89.6, "midn": 90.4, "copyp": 91.2, "copyn": 92.0,
+         "rdp": 92.8, "rdn": 93.6}
 
-PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vcm1", "vbp", "vbn"]
+PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vcm1", "vbp", "vbn", "vbpr", "vbnr", "rst"]
 
 # ---------------------------------------------------------------- capacitor array
 # Nine columns by eight rows, the outer ring dummies. Cin1 units are paired
@@ -300,8 +344,8 @@ def shapes(cell, layer):
 
 # ---------------------------------------------------------------- devices
 def draw_device(drawing, device):
-    """Gate strap, contacts and vias of one transistor; its ports face the channels."""
-    strips = [box for box in shapes(device.cell, METAL[1])]
+    """Gate strap and ports of one transistor, the ports facing the channels."""
+    strips = shapes(device.cell, METAL[1])
     activ = max(shapes(device.cell, ACTIV), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
     fingers = shapes(device.cell, POLY)
     height = activ[3] - activ[1]
@@ -342,7 +386,6 @@ def draw_device(drawing, device):
         if found:
             boxes = [(*at(box[0], box[1]), *at(box[2], box[3])) for box in found]
             device.boxes[layer] = [(min(b[0], b[2]), min(b[1], b[3]), max(b[0], b[2]), max(b[1], b[3])) for b in boxes]
-    device.top = height + 0.54
 
 
 def uses(net):
@@ -367,7 +410,8 @@ def place_row(drawing, cells, row, flip, x, y):
         draw_device(drawing, device)
         if shared:
             if uses(source) == 2:
-                last.ports.pop()
+                port = last.ports.pop()
+                drawing.metal(1, source, port.x - PAD / 2, port.y - 0.16, port.x + PAD / 2, port.y + 0.16)
             device.ports.pop(1)
         x += max(box[2] for box in shapes(cell, ACTIV)) + GAP
         devices.append(device)
@@ -375,7 +419,7 @@ def place_row(drawing, cells, row, flip, x, y):
 
 
 # ---------------------------------------------------------------- channels
-def tie(drawing, kind, net, x0, x1, y, well):
+def tie(drawing, kind, net, x0, x1, y, well, key):
     """Substrate or well tie under the crossing sources, 0.5 um of Activ."""
     drawing.box(ACTIV, x0, y, x1, y + 0.5)
     count = int((x1 - x0 - 0.3) / 0.36)
@@ -387,7 +431,7 @@ def tie(drawing, kind, net, x0, x1, y, well):
     if kind == "p":
         drawing.box(PSD, x0 - 0.18, y - 0.18, x1 + 0.18, y + 0.68)
     else:
-        well.setdefault(net, []).append((x0 - 0.62, y - 0.62, x1 + 0.62, y + 1.12))
+        well.setdefault(key, []).append((x0 - 0.62, y - 0.62, x1 + 0.62, y + 1.12))
 
 
 def build_stack(drawing, cells, items, x0, y0, tracks, wells, implants):
@@ -443,7 +487,7 @@ def build_stack(drawing, cells, items, x0, y0, tracks, wells, implants):
                 kind_tap = "n" if group[0].pmos else "p"
                 left = min(b[0] for d in group for b in d.boxes[ACTIV]) - 0.2
                 right = max(b[2] for d in group for b in d.boxes[ACTIV]) + 0.2
-                tie(drawing, kind_tap, net, left, right, slot_y, wells)
+                tie(drawing, kind_tap, net, left, right, slot_y, wells, (net, x0, y0))
                 crossing = [port for device in group for port in device.ports
                             if port.net == net and port.up == flip and device.source == net]
                 for port in crossing:
@@ -457,7 +501,7 @@ def build_stack(drawing, cells, items, x0, y0, tracks, wells, implants):
                     raise SystemExit(f"{net} tie next to {group[0].name} has no track")
                 target = min(own, key=lambda y: abs(y - slot_y)) + WIRE / 2
                 for device in group:
-                    box = device.boxes[ACTIV][0]
+                    box = max(device.boxes[ACTIV], key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
                     cx = (box[0] + box[2]) / 2
                     drawing.via(1, net, cx, slot_y + 0.25)
                     drawing.metal(2, net, cx - STUB / 2, slot_y + 0.25, cx + STUB / 2, target)
@@ -470,7 +514,7 @@ def build_stack(drawing, cells, items, x0, y0, tracks, wells, implants):
             if device.pmos:
                 margin = 0.62 if device.hv else 0.31
                 for box in device.boxes[ACTIV]:
-                    wells.setdefault(device.bulk, []).append(
+                    wells.setdefault((device.bulk, x0, y0), []).append(
                         (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin))
             for layer in (PSD, TGO):
                 for box in device.boxes.get(layer, []):
@@ -537,7 +581,7 @@ def draw_array(drawing, cells, tracks, base):
             track = tracks.setdefault((bottom, round(strap, 3)), Track(bottom, strap))
             track.x0, track.x1 = min(track.x0, cx), max(track.x1, cx)
 
-            # top plates on the row straps, Cf units down a column gap
+            # top plates on the row straps, Cf units out through a column gap
             if kind in "pn":
                 top_via2(drawing, cx, y + (2.5 if kind == "p" else 7.5))
             else:
@@ -676,9 +720,7 @@ def main():
     left = {spine.net: spine for spine in spines}
     right = {net: ota_right + 3.0 + index * 0.8 for index, net in enumerate(RIGHT)}
     spines += [Spine(net, x, span=(-1e9, array_base)) for net, x in right.items()]
-    for net, name in LOCAL.items():
-        device = placed[name]
-        spines.append(Spine(net, device.x + 2.34))
+    spines += [Spine(net, x) for net, x in LOCAL.items()]
     for net, x, reach, span in needs:
         if x is None:
             spine = left[net]
@@ -691,7 +733,7 @@ def main():
         next(s for s in spines if s.net == net and s.x == right[net]).reach.append(y)
     draw_spines(drawing, tracks, spines)
 
-    for net, boxes in wells.items():
+    for boxes in wells.values():
         drawing.box(NWELL, *bounding(boxes))
     for (layer, *_), boxes in implants.items():
         drawing.box(layer, *bounding(boxes))
