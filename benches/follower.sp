@@ -16,6 +16,21 @@ follower gate bias level, output level, 1 kHz gain and lower -3 dB frequency fro
 * The fixture's acoustic sources are 1 V each in anti-phase, 2 V differential.
 .include benches/chip.inc
 
+* ---------------------------------------------------------------- resistance probes
+* A copy of each feedback pseudo-resistor takes its gate and mid level from the
+* chain and carries 10 mV, so its resistance is that of the device in place.
+.subckt probe_resistor gate mid
+Ea   a  0  mid 0 1
+Va   a  ap 0.005
+Eb   b  0  mid 0 1
+Vb   bp b  0.005
+XR   ap bp m2 gate 0 feedback_resistor
+.ends probe_resistor
+Xp1p x1.xstage1.gatep x1.xstage1.midp probe_resistor
+Xp1n x1.xstage1.gaten x1.xstage1.midn probe_resistor
+Xp2p x1.xstage2.gatep x1.xstage2.midp probe_resistor
+Xp2n x1.xstage2.gaten x1.xstage2.midn probe_resistor
+
 .control
 * ---------------------------------------------------------------- levels
 op
@@ -23,6 +38,24 @@ let gate_dc_mv = v(micp) * 1000
 let fol_dc_mv  = v(x1.folp) * 1000
 echo "gate_dc_mv = $&gate_dc_mv"
 echo "fol_dc_mv = $&fol_dc_mv"
+let vg1p_mv = v(x1.xstage1.vgp) * 1000
+let vg1n_mv = v(x1.xstage1.vgn) * 1000
+let vg2p_mv = v(x1.xstage2.vgp) * 1000
+let vg2n_mv = v(x1.xstage2.vgn) * 1000
+let out_offset_mv = (v(x1.outp) - v(x1.outn)) * 1000
+echo "vg1p_mv = $&vg1p_mv"
+echo "vg1n_mv = $&vg1n_mv"
+echo "vg2p_mv = $&vg2p_mv"
+echo "vg2n_mv = $&vg2n_mv"
+echo "out_offset_mv = $&out_offset_mv"
+let r1p_tohm = abs(0.01 / i(v.xp1p.va)) / 1e12
+let r1n_tohm = abs(0.01 / i(v.xp1n.va)) / 1e12
+let r2p_tohm = abs(0.01 / i(v.xp2p.va)) / 1e12
+let r2n_tohm = abs(0.01 / i(v.xp2n.va)) / 1e12
+echo "r1p_tohm = $&r1p_tohm"
+echo "r1n_tohm = $&r1n_tohm"
+echo "r2p_tohm = $&r2p_tohm"
+echo "r2n_tohm = $&r2n_tohm"
 
 * ---------------------------------------------------------------- 1 kHz gain
 ac lin 1 1k 1k

@@ -42,8 +42,10 @@ Vrun       ctl_run  0    0
 
 * ---------------------------------------------------------------- blocks
 Xbias      vdd 0 vbp vbn bias
-Xstage1    vdd 0 folp foln s1p s1n vcm1 vbp vbn pga_stage1
-Xstage2    vdd 0 s1p s1n outp outn vcmref vbp vbn
+Xrbias     vdd 0 vbp vbpr vbnr resistor_bias
+Vrst       rst    0      0
+Xstage1    vdd 0 folp foln s1p s1n vcm1 vbp vbn vbpr vbnr rst pga_stage1
+Xstage2    vdd 0 s1p s1n outp outn vcmref vbp vbn vbpr vbnr rst
 +          gain_en_0 gain_en_1 gain_en_2 gain_en_3 gain_en_4 gain_en_5 gain_en_6 gain_en_7 gain_en_8 gain_en_9 gain_en_10 gain_en_11 gain_en_12 gain_en_13 gain_en_14
 +          gain_en_b_0 gain_en_b_1 gain_en_b_2 gain_en_b_3 gain_en_b_4 gain_en_b_5 gain_en_b_6 gain_en_b_7 gain_en_b_8 gain_en_b_9 gain_en_b_10 gain_en_b_11 gain_en_b_12 gain_en_b_13 gain_en_b_14
 +          pga_stage2

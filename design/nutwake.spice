@@ -7,11 +7,12 @@
 
 * ---------------------------------------------------------------- bias
 Xbias      vdd vss vbp vbn bias
+Xrbias     vdd vss vbp vbpr vbnr resistor_bias
 
 * ---------------------------------------------------------------- signal path
 Xfollower  vdd vss micp micn folp foln vbp follower
-Xstage1    vdd vss folp foln s1p s1n vcm1 vbp vbn pga_stage1
-Xstage2    vdd vss s1p s1n outp outn vcmref vbp vbn
+Xstage1    vdd vss folp foln s1p s1n vcm1 vbp vbn vbpr vbnr rst pga_stage1
+Xstage2    vdd vss s1p s1n outp outn vcmref vbp vbn vbpr vbnr rst
 +          gain_en_0 gain_en_1 gain_en_2 gain_en_3 gain_en_4 gain_en_5 gain_en_6 gain_en_7 gain_en_8 gain_en_9 gain_en_10 gain_en_11 gain_en_12 gain_en_13 gain_en_14
 +          gain_en_b_0 gain_en_b_1 gain_en_b_2 gain_en_b_3 gain_en_b_4 gain_en_b_5 gain_en_b_6 gain_en_b_7 gain_en_b_8 gain_en_b_9 gain_en_b_10 gain_en_b_11 gain_en_b_12 gain_en_b_13 gain_en_b_14
 +          pga_stage2
@@ -61,6 +62,7 @@ Xtie_run   ctl_run  vdd vss sg13g2_tielo
 Xtie_sdo   sdo      vdd vss sg13g2_tielo
 Xtie_done  done     vdd vss sg13g2_tielo
 Xtie_ntrip notrip   vdd vss sg13g2_tielo
+Xtie_rst   rst      vdd vss sg13g2_tielo
 
 * ---------------------------------------------------------------- wire loads
 * estimate, 100 to 200 um of Metal2 between blocks

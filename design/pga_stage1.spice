@@ -2,7 +2,7 @@
 * pga_stage1.spice    fixed 26 dB capacitive-feedback stage
 * -----------------------------------------------------------------------------
 
-.subckt pga_stage1 vdd vss inp inn outp outn vcm1 vbp vbn
+.subckt pga_stage1 vdd vss inp inn outp outn vcm1 vbp vbn vbpr vbnr rst
 
 * ---------------------------------------------------------------- amplifier
 Xota    vdd vss vgp vgn outp outn vcm1 vbp vbn ota tail=7 out=3 win=96u fin=8 wrep=16u ccw=25.8u
@@ -53,17 +53,17 @@ XCin20  inn  vgn  cap_cmim w=9.947u l=9.947u
 XCfp    outn vgp  cap_cmim w=9.947u l=9.947u
 XCfn    outp vgn  cap_cmim w=9.947u l=9.947u
 
-* A chain of four short pseudo-resistors is used instead of one long device,
-* because the series connection divides its capacitance by 16 (1.3 fF in
-* parallel with Cf) while keeping about 260 GOhm at fast_hot.
-XRfp1   vgp  rp1  pseudo_resistor l=4u
-XRfp2   rp1  rp2  pseudo_resistor l=4u
-XRfp3   rp2  rp3  pseudo_resistor l=4u
-XRfp4   rp3  outn pseudo_resistor l=4u
-XRfn1   vgn  rn1  pseudo_resistor l=4u
-XRfn2   rn1  rn2  pseudo_resistor l=4u
-XRfn3   rn2  rn3  pseudo_resistor l=4u
-XRfn4   rn3  outp pseudo_resistor l=4u
+* ---------------------------------------------------------------- DC feedback
+XRfp    vgp  outn midp gatep vss feedback_resistor
+XRfn    vgn  outp midn gaten vss feedback_resistor
+XDp     vdd  vss  midp gatep vbpr vbnr resistor_drive
+XDn     vdd  vss  midn gaten vbpr vbnr resistor_drive
+
+* ---------------------------------------------------------------- reset
+* Thick oxide, because an off thin-oxide switch would tunnel into the
+* virtual ground. Off, the gate sits 0.2 V below the channel.
+XMrp    vgp  rst  outn vss sg13_hv_nmos w=0.3u l=1u ng=1
+XMrn    vgn  rst  outp vss sg13_hv_nmos w=0.3u l=1u ng=1
 
 * ---------------------------------------------------------------- wire loads
 XCwp    vgp  vss  cparasitic c=5f                              ; estimate, array routing

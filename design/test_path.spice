@@ -8,6 +8,9 @@
 * ---------------------------------------------------------------- capacitors
 * Top plates face the gates. With tm low every bottom plate floats behind
 * thick-oxide switches, so the gates see only the bottom-plate parasitics.
+* The kit's 55 mOhm top-plate resistor must not sit on a floating plate,
+* whose only conductance is fA of switch leakage, or the DC matrix loses
+* that node in double precision.
 XCinj_p  micp    inj_p   cap_cmim w=14.09u l=14.09u                   ; 300 fF
 XCinj_n  micn    inj_n   cap_cmim w=14.09u l=14.09u
 XCts_p   micp    ts_p    cap_cmim w=36.46u l=36.46u                   ; 2 pF
