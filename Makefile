@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 
 .PHONY: all setup rtl gmid layout demo test unit signoff clean
 
-all: rtl gmid
+all: rtl gmid build/layout/pga_stage1.gds
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -66,7 +66,7 @@ unit: setup rtl
 	vvp -n build/tests/decode_gates | tee build/tests/decode_gates.txt
 	grep -q '^PASS' build/tests/decode_gates.txt
 
-signoff: rtl
+signoff: rtl build/layout/pga_stage1.gds
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

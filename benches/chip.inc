@@ -49,4 +49,4 @@ Ratest atest 0  1meg
 
 * The virtual grounds and gates rest on TOhm pseudo-resistors, so gmin stays
 * at 1e-15 and no shunt is set.
-.option gmin=1e-15 itl1=1000
+.option gmin=1e-15 itl1=100

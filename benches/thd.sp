@@ -16,7 +16,7 @@ PGA THD at 800 mVpp differential output, 1 kHz, GC = 15, from a transient and ng
 
 * The virtual grounds and gates rest on TOhm pseudo-resistors, so gmin stays
 * at 1e-15 and no shunt is set.
-.option gmin=1e-15 itl1=1000
+.option gmin=1e-15 itl1=100
 
 .control
 * ---------------------------------------------------------------- source level

@@ -8,50 +8,50 @@
 Xota    vdd vss vgp vgn outp outn vcm1 vbp vbn ota tail=7 out=3 win=96u fin=8 wrep=16u ccw=25.8u
 
 * ---------------------------------------------------------------- input capacitors, 20 Cu a side
-XCip1   inp  vgp  cap_cmim w=9.947u l=9.947u
-XCip2   inp  vgp  cap_cmim w=9.947u l=9.947u
-XCip3   inp  vgp  cap_cmim w=9.947u l=9.947u
-XCip4   inp  vgp  cap_cmim w=9.947u l=9.947u
-XCip5   inp  vgp  cap_cmim w=9.947u l=9.947u
-XCip6   inp  vgp  cap_cmim w=9.947u l=9.947u
-XCip7   inp  vgp  cap_cmim w=9.947u l=9.947u
-XCip8   inp  vgp  cap_cmim w=9.947u l=9.947u
-XCip9   inp  vgp  cap_cmim w=9.947u l=9.947u
-XCip10  inp  vgp  cap_cmim w=9.947u l=9.947u
-XCip11  inp  vgp  cap_cmim w=9.947u l=9.947u
-XCip12  inp  vgp  cap_cmim w=9.947u l=9.947u
-XCip13  inp  vgp  cap_cmim w=9.947u l=9.947u
-XCip14  inp  vgp  cap_cmim w=9.947u l=9.947u
-XCip15  inp  vgp  cap_cmim w=9.947u l=9.947u
-XCip16  inp  vgp  cap_cmim w=9.947u l=9.947u
-XCip17  inp  vgp  cap_cmim w=9.947u l=9.947u
-XCip18  inp  vgp  cap_cmim w=9.947u l=9.947u
-XCip19  inp  vgp  cap_cmim w=9.947u l=9.947u
-XCip20  inp  vgp  cap_cmim w=9.947u l=9.947u
-XCin1   inn  vgn  cap_cmim w=9.947u l=9.947u
-XCin2   inn  vgn  cap_cmim w=9.947u l=9.947u
-XCin3   inn  vgn  cap_cmim w=9.947u l=9.947u
-XCin4   inn  vgn  cap_cmim w=9.947u l=9.947u
-XCin5   inn  vgn  cap_cmim w=9.947u l=9.947u
-XCin6   inn  vgn  cap_cmim w=9.947u l=9.947u
-XCin7   inn  vgn  cap_cmim w=9.947u l=9.947u
-XCin8   inn  vgn  cap_cmim w=9.947u l=9.947u
-XCin9   inn  vgn  cap_cmim w=9.947u l=9.947u
-XCin10  inn  vgn  cap_cmim w=9.947u l=9.947u
-XCin11  inn  vgn  cap_cmim w=9.947u l=9.947u
-XCin12  inn  vgn  cap_cmim w=9.947u l=9.947u
-XCin13  inn  vgn  cap_cmim w=9.947u l=9.947u
-XCin14  inn  vgn  cap_cmim w=9.947u l=9.947u
-XCin15  inn  vgn  cap_cmim w=9.947u l=9.947u
-XCin16  inn  vgn  cap_cmim w=9.947u l=9.947u
-XCin17  inn  vgn  cap_cmim w=9.947u l=9.947u
-XCin18  inn  vgn  cap_cmim w=9.947u l=9.947u
-XCin19  inn  vgn  cap_cmim w=9.947u l=9.947u
-XCin20  inn  vgn  cap_cmim w=9.947u l=9.947u
+XCip1   inp  vgp  cap_cmim w=9.945u l=9.945u
+XCip2   inp  vgp  cap_cmim w=9.945u l=9.945u
+XCip3   inp  vgp  cap_cmim w=9.945u l=9.945u
+XCip4   inp  vgp  cap_cmim w=9.945u l=9.945u
+XCip5   inp  vgp  cap_cmim w=9.945u l=9.945u
+XCip6   inp  vgp  cap_cmim w=9.945u l=9.945u
+XCip7   inp  vgp  cap_cmim w=9.945u l=9.945u
+XCip8   inp  vgp  cap_cmim w=9.945u l=9.945u
+XCip9   inp  vgp  cap_cmim w=9.945u l=9.945u
+XCip10  inp  vgp  cap_cmim w=9.945u l=9.945u
+XCip11  inp  vgp  cap_cmim w=9.945u l=9.945u
+XCip12  inp  vgp  cap_cmim w=9.945u l=9.945u
+XCip13  inp  vgp  cap_cmim w=9.945u l=9.945u
+XCip14  inp  vgp  cap_cmim w=9.945u l=9.945u
+XCip15  inp  vgp  cap_cmim w=9.945u l=9.945u
+XCip16  inp  vgp  cap_cmim w=9.945u l=9.945u
+XCip17  inp  vgp  cap_cmim w=9.945u l=9.945u
+XCip18  inp  vgp  cap_cmim w=9.945u l=9.945u
+XCip19  inp  vgp  cap_cmim w=9.945u l=9.945u
+XCip20  inp  vgp  cap_cmim w=9.945u l=9.945u
+XCin1   inn  vgn  cap_cmim w=9.945u l=9.945u
+XCin2   inn  vgn  cap_cmim w=9.945u l=9.945u
+XCin3   inn  vgn  cap_cmim w=9.945u l=9.945u
+XCin4   inn  vgn  cap_cmim w=9.945u l=9.945u
+XCin5   inn  vgn  cap_cmim w=9.945u l=9.945u
+XCin6   inn  vgn  cap_cmim w=9.945u l=9.945u
+XCin7   inn  vgn  cap_cmim w=9.945u l=9.945u
+XCin8   inn  vgn  cap_cmim w=9.945u l=9.945u
+XCin9   inn  vgn  cap_cmim w=9.945u l=9.945u
+XCin10  inn  vgn  cap_cmim w=9.945u l=9.945u
+XCin11  inn  vgn  cap_cmim w=9.945u l=9.945u
+XCin12  inn  vgn  cap_cmim w=9.945u l=9.945u
+XCin13  inn  vgn  cap_cmim w=9.945u l=9.945u
+XCin14  inn  vgn  cap_cmim w=9.945u l=9.945u
+XCin15  inn  vgn  cap_cmim w=9.945u l=9.945u
+XCin16  inn  vgn  cap_cmim w=9.945u l=9.945u
+XCin17  inn  vgn  cap_cmim w=9.945u l=9.945u
+XCin18  inn  vgn  cap_cmim w=9.945u l=9.945u
+XCin19  inn  vgn  cap_cmim w=9.945u l=9.945u
+XCin20  inn  vgn  cap_cmim w=9.945u l=9.945u
 
 * ---------------------------------------------------------------- feedback, Cu a side
-XCfp    outn vgp  cap_cmim w=9.947u l=9.947u
-XCfn    outp vgn  cap_cmim w=9.947u l=9.947u
+XCfp    outn vgp  cap_cmim w=9.945u l=9.945u
+XCfn    outp vgn  cap_cmim w=9.945u l=9.945u
 
 * ---------------------------------------------------------------- DC feedback
 XRfp    vgp  outn midp gatep vss feedback_resistor
@@ -64,9 +64,5 @@ XDn     vdd  vss  midn gaten vbpr vbnr resistor_drive
 * virtual ground. Off, the gate sits 0.2 V below the channel.
 XMrp    vgp  rst  outn vss sg13_hv_nmos w=0.3u l=1u ng=1
 XMrn    vgn  rst  outp vss sg13_hv_nmos w=0.3u l=1u ng=1
-
-* ---------------------------------------------------------------- wire loads
-XCwp    vgp  vss  cparasitic c=5f                              ; estimate, array routing
-XCwn    vgn  vss  cparasitic c=5f
 
 .ends pga_stage1

@@ -251,5 +251,7 @@ XMrn    vgn  rst  lsp  vss sg13_hv_nmos w=0.3u l=1u ng=1
 * ---------------------------------------------------------------- wire loads
 XCwp    vgp   vss  cparasitic c=5f                              ; estimate, bank routing
 XCwn    vgn   vss  cparasitic c=5f
+XCwgp   gatep vss  cparasitic c=5f                              ; estimate, drive to stacks
+XCwgn   gaten vss  cparasitic c=5f
 
 .ends pga_stage2

@@ -16,7 +16,4 @@ XMf2   copy  copy  r     r     sg13_hv_pmos w=10u  l=1u  ng=2
 XMrep  gate  gate  copy  vss   sg13_hv_nmos w=200u l=0.5u ng=20 ; 200 squares, weak inversion
 XMk    copy  vbnr  vss   vss   sg13_hv_nmos w=1u   l=4u  ng=2   ; two units
 
-XCw1   gate  vss   cparasitic c=5f                               ; estimate, local
-XCw2   copy  vss   cparasitic c=2f
-
 .ends resistor_drive
