@@ -70,7 +70,8 @@ signoff: rtl build/layout/pga_stage1.gds
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  $(SIGNOFF) run $$config 2>&1 | tee build/signoff-$$name.txt; \
+	  /usr/bin/time -f "%U %S" -o build/signoff-$$name.cpu $(SIGNOFF) run $$config 2>&1 | tee build/signoff-$$name.txt; \
+	  echo "make: $$config took $$(awk '{printf "%.1f", ($$1 + $$2) / 60}' build/signoff-$$name.cpu) CPU minutes"; \
 	  verdict=$$(tail -n 1 build/signoff-$$name.txt); \
 	  case "$$verdict" in \
 	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \

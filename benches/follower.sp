@@ -56,6 +56,10 @@ echo "r1p_tohm = $&r1p_tohm"
 echo "r1n_tohm = $&r1n_tohm"
 echo "r2p_tohm = $&r2p_tohm"
 echo "r2n_tohm = $&r2n_tohm"
+let r_min_tohm = min(min(r1p_tohm, r1n_tohm), min(r2p_tohm, r2n_tohm))
+let r_max_tohm = max(max(r1p_tohm, r1n_tohm), max(r2p_tohm, r2n_tohm))
+echo "r_min_tohm = $&r_min_tohm"
+echo "r_max_tohm = $&r_max_tohm"
 
 * ---------------------------------------------------------------- 1 kHz gain
 ac lin 1 1k 1k

@@ -22,7 +22,6 @@ rising trip of every threshold code referred to the follower gates at GC = 0 and
 * A second copy of the ladder, tap mux, comparators and decode logic, with the
 * PGA outputs replaced by sources at VCMREF +- x VTH(code)/2 behind 10 kOhm.
 * Both x and the code are DC sources, so one nested sweep covers every code.
-* It has a supply of its own, so the chain can be switched off meanwhile.
 Vdd_t      vdd_t   0      {vdd}
 Vx_t       x_t     0      {xd}
 Vcode_t    code_t  0      {code_t}
@@ -82,9 +81,8 @@ end
 * x is swept upward from 0.8 to 1.2 for comp_pos and downward from -0.8 to
 * -1.2 for comp_neg, in steps of 0.01 (0.09 dB), inside a sweep of the code.
 * The first rise of each output is its trip, and a comparator that never
-* rises reads x = 10, far outside the row. The chain's supply is off
-* meanwhile, since it plays no part in the trips.
-alter @Vdd[dc] = 0
+* rises reads x = 10, far outside the row. The chain stays powered, so each
+* sweep point starts from a solved chain and needs one or two iterations.
 
 * comp_pos
 dc Vx_t 0.8 1.2 0.01 Vcode_t 0 15 1
