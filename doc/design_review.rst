@@ -115,8 +115,66 @@ severity, the fix now in the design, and the bench or run that covers it.
 2 Cases from the second review
 ------------------------------
 
-A second reading of the plan found two more cases. Each was simulated where
-the part exists.
+A second reading of the plan found four more cases, numbered S1 to S4 here.
+Each was simulated where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At slow_cold, from all nodes at 0 V and a 1 ms supply ramp, the
+       followers rise and Cin1 lifts stage 1's virtual grounds until the
+       thick-oxide input pair turns off. The pseudo-resistors then hold them
+       there for seconds, so the PGA does not amplify.
+     - serious
+     - Thick-oxide reset switches across Cf1 and from each stage 2 virtual
+       ground to its shifter output are in the stages. The reset block that
+       drives them (power-up release after a headroom replica, then a timed
+       interval) is not yet in the chain.
+     - powerup bench, rows powerup_wake and powerup_quiet (listed in
+       signoff/pending).
+   * - S2
+     - Entering test mode steps the floating bottom plate of Cinj by its
+       offset from TINJ's DC level. Through the divider and 100 of gain the
+       step reaches the PGA output and decays over tens of milliseconds, so
+       the controller's first decision can read a trip without a tone.
+     - serious
+     - A TM change starts the reset pulse, which clears both stages after the
+       test switches settle. The injection PMOS well sits on TINJ, so the
+       floating plate stays at TINJ's level.
+     - the test-mode entry row (tmstep), listed in signoff/pending until the
+       reset block is in the chain.
+   * - S3
+     - A gain change moves the charge that the output offset puts on the
+       parked feedback increments, so the remaining Cf2 holds up to four
+       times the output offset.
+     - serious
+     - A GC change starts the reset pulse, which returns stage 2 to unity
+       gain and clears the stored charge.
+     - the gain-change row (gainstep) over the 20 mismatch samples, listed in
+       signoff/pending until the reset block is in the chain.
+   * - S4
+     - A dead or late comp_neg passes every bench, because every burst and
+       tone is symmetric and comp_pos alone raises WUP.
+     - minor
+     - Not fixed yet. The wake and function benches are to run bursts of
+       both polarities and report the longer delay, and the threshold bench
+       prints both comparators' trips.
+     - threshold bench (trip_neg_mv_rc0 to rc15); burst polarity is listed
+       in signoff/pending.
+
+3 Findings on the first cut and the revised plan
+------------------------------------------------
+
+The first transistor-level cut and the revised plan were reviewed once more.
+Findings 13 to 21 come from that review. Findings 22 and 23 were met while
+the revised plan was built, and are kept here because they change the plan.
 
 .. list-table::
    :header-rows: 1
@@ -128,29 +186,97 @@ the part exists.
      - Fix
      - Covered by
    * - 13
-     - At slow_cold, from all nodes at 0 V and a 1 ms supply ramp, the
-       followers rise and Cin1 lifts stage 1's virtual grounds until the
-       thick-oxide input pair turns off. The pseudo-resistors then hold them
-       there for seconds, so the PGA does not amplify. The powerup bench
-       shows it: no WUP after a burst 6 dB above threshold, 2 ms after the
-       ramp, at slow_cold.
+     - The chain's operating point converged only with a shunt of 1e-14 S
+       on every node, which put the virtual grounds at 13 and 27 mV instead
+       of about 0.19 V and multiplied the OTA offsets by 13.
      - serious
-     - Not fixed yet. Thick-oxide reset switches across each feedback
-       capacitor, held closed by a power-on reset until the followers have
-       settled, are the planned fix.
-     - powerup bench, rows powerup_wake and powerup_quiet (listed in
-       signoff/pending).
+     - Balanced gate-biased feedback pseudo-resistors of 1.2 to 4.5 TOhm at
+       every corner (finding 22), and no shunt in any bench. Every chain
+       operating point now converges at gmin = 1e-15.
+     - follower bench (vg1p_mv to vg2n_mv, r1p_tohm to r2n_tohm), rows
+       feedback_resistance_min and feedback_resistance_max, and
+       threshold_mismatch.
    * - 14
-     - Entering test mode steps the floating bottom plate of Cinj by its
-       offset from TINJ's DC level. Through the divider and 100 of gain the
-       step reaches the PGA output and decays with time constants of tens of
-       milliseconds, so the controller's first decision after its 4096-cycle
-       wait can read a trip without a tone.
+     - The comparators had no hysteresis, and whole-chain transients were
+       held to 0.5 us steps.
      - serious
-     - The controller is not built yet. Its rule: after each TM edge, once
-       the test switches have settled, reset both PGA stages and release
-       them before the search starts. The injection PMOS well now sits on
-       TINJ, so the floating plate stays at TINJ's level (0.29 V at tt).
-     - a transistor-level run of a TM rise with an offset TINJ through the
-       first decision, listed in signoff/pending until the controller
-       exists.
+     - Not fixed yet. Positive-feedback hysteresis of 2 to 4 mV with the
+       regenerative node's real capacitance is on a working branch.
+     - listed in signoff/pending (comparator_hysteresis).
+   * - 15
+     - The first cut's chain transients cost 1.3 CPU minutes per simulated
+       millisecond, and the bench table priced at that rate needs 356 to
+       510 CPU minutes.
+     - serious
+     - Partly fixed. The threshold bench keeps the chain powered, so each
+       sweep point starts from a solved chain. The chain operating point
+       still takes about 30 s of gmin stepping, and the transients still
+       take 0.5 us steps.
+     - the CPU time that .ci/run prints; listed in signoff/pending (ci_time).
+   * - 16
+     - Shorting Cf2 puts stage 2's thick-oxide pair at VCMREF = 0.35 V,
+       where it starves at slow_cold.
+     - serious
+     - Stage 2's reset switches go from each virtual ground to its level
+       shifter's output.
+     - power-up and gain-change runs at slow_cold, once the reset block is
+       in the chain.
+   * - 17
+     - A single-device pseudo-resistor carries +-170 to +-200 mV at full
+       swing, and its exponential current through Cf2 gives -28 to
+       -35 dBc of third harmonic.
+     - serious
+     - Balanced pair whose current is set by the side whose source is the
+       middle node, so it stays near its saturation current either way.
+     - thd at every corner.
+   * - 18
+     - A single device or diode pair rectifies a large swing and shifts the
+       virtual ground by tens to 159 mV, with recovery of 3 to 160 ms.
+     - serious
+     - The balanced pair of finding 17. A DC sweep of one pair at 0.2 V
+       gave 45 fA on one side and 150 fA on the other at tt, so it still
+       rectifies a little where the shifter output nears VSS.
+     - the overload run, listed in signoff/pending (overload_run).
+   * - 19
+     - On a 1 ms ramp at slow_cold a timer started with the bias releases
+       stage 1 at 0.92 to 0.97 V with its pair off.
+     - serious
+     - The power-up release waits for a headroom replica of stage 1's tail
+       and input device at VCM1.
+     - powerup bench at slow_cold, once the reset block is in the chain.
+   * - 20
+     - About 7 mVrms of chain noise at the comparators can give several
+       edges per crossing with 2 to 4 mV of hysteresis.
+     - minor
+     - None in the analog path. The datasheet states it.
+     - the model's long noise records, once the model exists.
+   * - 21
+     - A GC change late in a reset pulse gets no pulse of its own.
+     - minor
+     - A change seen during a pulse restarts it.
+     - the decode testbench, once the change flag is in the chain.
+   * - 22
+     - The plan's gate-biased pseudo-resistor is hv PMOS with its gate one
+       replica VSG below the middle node. The replica (100 um by 0.5 um at
+       1 nA) needs more than 0.2 V of VSG at tt (0.42 nA at 0.2 V), so the
+       gates would sit below VSS wherever the middle node is at 0.1 to
+       0.2 V. A PMOS drive built anyway put the gates at 1 to 20 mV and the
+       resistance at 5 to 6000 TOhm.
+     - serious
+     - The pair is hv NMOS, sources on the middle node, gate one replica VGS
+       above it. resistor_drive copies the middle node with a thick-oxide
+       follower and a matched diode, so the middle node carries no current.
+       The resistance is 1.2 to 4.5 TOhm over the corners.
+     - rows feedback_resistance_min and feedback_resistance_max; planted
+       fault drive_sink_one_unit.
+   * - 23
+     - The kit's cap_cmim has a 55 mOhm resistor in series with its top
+       plate. On a node whose only DC path is a TOhm device, or fA of switch
+       leakage, that 18 S entry leaves the node unsolvable in double
+       precision, and the default pivot threshold of 1e-13 S treats such
+       nodes as singular. Stage 2 alone failed gmin and source stepping.
+     - serious
+     - Every capacitor plate on a virtual ground is the bottom plate, the
+       test path's floating plates are bottom plates, and the signoff
+       options set pivtol = 1e-20.
+     - every chain bench's operating point (no 'Transient op started').

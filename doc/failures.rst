@@ -168,3 +168,50 @@ Output offset in mismatch samples
    rest on femtoampere leakage through pseudo-resistors of 1e15 Ohm at tt,
    and in simulation also on the rshunt convergence aid, so a mismatch of
    the pseudo-resistors moves them by tens of millivolts. Open.
+
+5 Feedback pseudo-resistors and the operating point
+---------------------------------------------------
+
+Figures in this section come from block-level ngspice decks of the
+pseudo-resistor and its drive, and from `signoff sim` runs of the follower
+and gain benches on this revision.
+
+Gate drive below VSS
+   The planned hv PMOS pair with its gates one replica VSG below the middle
+   node needs the gates at -0.05 to -0.25 V, because a 100 um by 0.5 um
+   thick-oxide PMOS carries only 0.42 nA at VSG = 0.2 V at tt. A drive built
+   that way sat at 1 to 20 mV and gave 5 to 6000 TOhm over the corners.
+   Fixed with an hv NMOS pair whose gates sit one replica VGS above the
+   middle node (design review, finding 22).
+
+Thin-oxide mirror at fast_hot
+   The drive's nanoampere mirrors were first thin-oxide NMOS at 5 nA/um.
+   At fast_hot the diode sat at 36 mV, so its VDS and the outputs' VDS set
+   the ratio, the copy sink ran 1.4 times high and the copy node fell 120 mV
+   below the middle node. The mirrors are now thick-oxide devices with
+   VGS near 0.4 V, and the copy tracks the middle node within 10 mV at
+   every corner.
+
+Operating point without a shunt
+   With the new pair stage 1 converged alone, but stage 2 failed gmin and
+   source stepping at every gmin from 1e-12 to 1e-15. Removing one
+   feedback-bank capacitor moved the solved virtual ground by 50 mV, which
+   pointed at ill-conditioning rather than at the circuit. The kit's
+   cap_cmim puts 55 mOhm in series with its top plate, and the bank's top
+   plates sat on the virtual grounds. The bank capacitors now have their
+   bottom plates on the virtual grounds, like Cin2 and Cf2, and stage 2
+   solves in 1.4 s.
+
+Floating test-path plates
+   The whole chain then still failed, with the gate node going to NaN.
+   With TM = 0 the test path's bottom plates hang on fA of switch leakage,
+   below the solver's default pivot threshold of 1e-13 S. Keeping the
+   top plates on the gates and setting pivtol = 1e-20 in the sign-off
+   options converges the chain at every corner without a shunt. The
+   follower bench now takes about 30 s for the operating point at tt.
+
+Ideal elements in a drawn block
+   With the first stage drawn, LVS refused the estimated wire loads that
+   its schematic and the pseudo-resistor drive still carried. They were
+   removed, and stage 2 carries the drive's wire loads at its own level.
+   The unit capacitor of 9.947 um was off the 5 nm grid and is now 9.945 um.
