@@ -230,8 +230,8 @@ XMrn14p  bn14  en_14  vcmref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 * ---------------------------------------------------------------- level-shifted DC loop
 * The followers drop the 0.35 V output level by one VGS, so the hv input
 * pair sits 0.1 to 0.25 V above vss with room for its tail at slow_cold.
-XMlsp   vdd   outp  lsp  vss  sg13_lv_nmos w=6u   l=1u ng=2     ; weak inversion, VGS 0.25 V at slow_cold
-XMlsn   vdd   outn  lsn  vss  sg13_lv_nmos w=6u   l=1u ng=2
+XMlsp   vdd   outp  lsp  vss  sg13_lv_nmos w=24u  l=1u ng=8     ; weak inversion, VGS 0.21 V at slow_cold
+XMlsn   vdd   outn  lsn  vss  sg13_lv_nmos w=24u  l=1u ng=8
 XMlip   lsp   vbn   vss  vss  sg13_lv_nmos w=0.5u l=4u ng=1     ; IU/2
 XMlin   lsn   vbn   vss  vss  sg13_lv_nmos w=0.5u l=4u ng=1
 

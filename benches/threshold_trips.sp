@@ -1,28 +1,23 @@
-rising trip of every threshold code referred to the follower gates at GC = 0 and GC = 15, from comparator DC trips, measured gain and output offset
+rising trips of both window comparators at every threshold code, referred to the follower gates with the chain's gain and output offset
 
 * -----------------------------------------------------------------------------
-* threshold.sp    input-referred window trips over RC and GC
+* threshold_trips.sp    comparator DC trips over RC
 * -----------------------------------------------------------------------------
+* tools/threshold.py sets the chain figures below from threshold_chain.sp.
 
-.param gcode = 0
-.param rcode = 0
-.param tmode = 0
-.param asel = 0
-.param tinj_amp = 0
-.param tburst = 0
-.param amp = 0
+.param offset_0  = 0
+.param offset_15 = 0
+.param gain_0    = 100
+.param gain_15   = 398.1
 .param xd = 0
 .param code_t = 0
 
-* ---------------------------------------------------------------- whole chain
-* Gain from the gates to the PGA output and the PGA output offset, per GC.
-.include benches/chip.inc
-
 * ---------------------------------------------------------------- comparator side
-* A second copy of the ladder, tap mux, comparators and decode logic, with the
-* PGA outputs replaced by sources at VCMREF +- x VTH(code)/2 behind 10 kOhm.
-* Both x and the code are DC sources, so one nested sweep covers every code.
+* The ladder, tap mux, comparators and decode logic, with the PGA outputs
+* replaced by sources at VCMREF +- x VTH(code)/2 behind 10 kOhm. Both x and
+* the code are DC sources, so one nested sweep covers every code.
 Vdd_t      vdd_t   0      {vdd}
+Vref_t     vref    0      {vref}
 Vx_t       x_t     0      {xd}
 Vcode_t    code_t  0      {code_t}
 Bp_t       srcp_t  0      V = {7*vref/18} + 0.5 * v(x_t) * 0.080 * pow(5, v(code_t)/15) * {vref/0.9}
@@ -55,37 +50,23 @@ Xdecode_t  0 0 0 0 rc0_t rc1_t rc2_t rc3_t 0 0 0 0 0 0 0 0 pos_t neg_t
 
 .csparam vref_v = {vref}
 .csparam vdd_v = {vdd}
+.csparam offset_0 = {offset_0}
+.csparam offset_15 = {offset_15}
+.csparam gain_0 = {gain_0}
+.csparam gain_15 = {gain_15}
 
 .control
-* Scalars cross from one analysis's plot to the next as shell variables.
 set error_db = 0
 set cmp_error_db = 0
 
-* ---------------------------------------------------------------- gain and offset
-foreach code 0 15
-  alterparam gcode = $code
-  reset
-  op
-  let offset = v(x1.outp) - v(x1.outn)
-  set offset_$code = $&offset
-  let offset_mv = offset * 1000
-  echo "offset_mv_gc$code = $&offset_mv"
-  ac lin 1 1k 1k
-  let gain = mag((v(x1.outp) - v(x1.outn)) / (v(micp) - v(micn)))
-  set gain_$code = $&gain
-  let gain_db = db(gain)
-  echo "gain_db_gc$code = $&gain_db"
-end
-
 * ---------------------------------------------------------------- trips per code
-* x is swept upward from 0.8 to 1.2 for comp_pos and downward from -0.8 to
-* -1.2 for comp_neg, in steps of 0.01 (0.09 dB), inside a sweep of the code.
+* x is swept upward from 0.9 to 1.1 for comp_pos and downward from -0.9 to
+* -1.1 for comp_neg, in steps of 0.01 (0.09 dB), inside a sweep of the code.
 * The first rise of each output is its trip, and a comparator that never
-* rises reads x = 10, far outside the row. The chain stays powered, so each
-* sweep point starts from a solved chain and needs one or two iterations.
+* rises reads x = 10, far outside the row.
 
 * comp_pos
-dc Vx_t 0.8 1.2 0.01 Vcode_t 0 15 1
+dc Vx_t 0.9 1.1 0.01 Vcode_t 0 15 1
 let up = v(pos_t) gt vdd_v / 2
 let x_all = real(v(x_t)) + 10 * (1 - up)
 let points = length(x_all) / 16
@@ -101,8 +82,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   if e_cmp > $cmp_error_db
     set cmp_error_db = $&e_cmp
   end
-  let e_0 = abs(db((trip - ($offset_0)) / $gain_0 / (vth / 10^(40/20))))
-  let e_15 = abs(db((trip - ($offset_15)) / $gain_15 / (vth / 10^(52/20))))
+  let e_0 = abs(db((trip - (offset_0)) / gain_0 / (vth / 10^(40/20))))
+  let e_15 = abs(db((trip - (offset_15)) / gain_15 / (vth / 10^(52/20))))
   if e_0 > $error_db
     set error_db = $&e_0
   end
@@ -112,7 +93,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 
 * comp_neg
-dc Vx_t -0.8 -1.2 -0.01 Vcode_t 0 15 1
+dc Vx_t -0.9 -1.1 -0.01 Vcode_t 0 15 1
 let up = v(neg_t) gt vdd_v / 2
 let x_all = real(v(x_t)) - 10 * (1 - up)
 let points = length(x_all) / 16
@@ -128,8 +109,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   if e_cmp > $cmp_error_db
     set cmp_error_db = $&e_cmp
   end
-  let e_0 = abs(db((-trip + ($offset_0)) / $gain_0 / (vth / 10^(40/20))))
-  let e_15 = abs(db((-trip + ($offset_15)) / $gain_15 / (vth / 10^(52/20))))
+  let e_0 = abs(db((-trip + (offset_0)) / gain_0 / (vth / 10^(40/20))))
+  let e_15 = abs(db((-trip + (offset_15)) / gain_15 / (vth / 10^(52/20))))
   if e_0 > $error_db
     set error_db = $&e_0
   end

@@ -1,0 +1,60 @@
+# -----------------------------------------------------------------------------
+# test_threshold.py    tests of the threshold bench runner
+# -----------------------------------------------------------------------------
+
+import sys
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+
+import threshold  # noqa: E402
+
+LOG = """Circuit: chain
+offset_mv_gc0 = -1.25
+gain_gc0 = 99.29
+Note: Dynamic gmin stepping completed
+offset_mv_gc15 = 3.5
+gain_gc15 = 395.7
+"""
+
+
+class Figures(unittest.TestCase):
+    def test_known_log(self):
+        found = threshold.figures(LOG)
+        self.assertEqual(found["offset_mv_gc0"], -1.25)
+        self.assertEqual(found["gain_gc15"], 395.7)
+
+    def test_offset_in_volts_keeps_its_sign(self):
+        parameters = threshold.chain_parameters(threshold.figures(LOG))
+        self.assertAlmostEqual(parameters["offset_0"], -0.00125)
+        self.assertAlmostEqual(parameters["offset_15"], 0.0035)
+        self.assertAlmostEqual(parameters["gain_0"], 99.29)
+
+    def test_missing_figure_fails(self):
+        with self.assertRaises(threshold.BenchError):
+            threshold.chain_parameters(threshold.figures(LOG.replace("gain_gc15", "gain_gc1")))
+
+    def test_garbled_figure_fails(self):
+        with self.assertRaises(threshold.BenchError):
+            threshold.figures("error_db = 1.2.3\n")
+        with self.assertRaises(threshold.BenchError):
+            threshold.figures("error_db = nan\n")
+
+
+class Parameters(unittest.TestCase):
+    DECK = "title\n.param offset_0  = 0\n.param gain_0    = 100\n"
+
+    def test_values_replace_their_lines(self):
+        text = threshold.with_parameters(self.DECK, {"offset_0": -0.002, "gain_0": 99.5})
+        self.assertIn(".param offset_0 = -0.002\n", text)
+        self.assertIn(".param gain_0 = 99.5\n", text)
+        self.assertNotIn("= 100", text)
+
+    def test_absent_parameter_fails(self):
+        with self.assertRaises(threshold.BenchError):
+            threshold.with_parameters(self.DECK, {"gain_15": 398.0})
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# threshold.py    threshold bench in two decks, chain and trips
+# -----------------------------------------------------------------------------
+"""Run the threshold bench as two ngspice decks under signoff.
+
+The chain deck gives the PGA gain and output offset at GC = 0 and 15, and the
+trips deck finds the comparator DC trips with those figures set as
+parameters, so the trip sweeps never solve the chain. Figures are printed as
+"name = value". Any failed or missing simulation exits non-zero.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$")
+CHAIN_FIGURES = ("offset_mv_gc0", "gain_gc0", "offset_mv_gc15", "gain_gc15")
+
+
+class BenchError(Exception):
+    pass
+
+
+def figures(text):
+    """Every "name = number" line of an ngspice log, the last value of each."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise BenchError(f"unparsed figure line: {line.strip()}")
+        if value != value:
+            raise BenchError(f"figure is not a number: {line.strip()}")
+        found[match[1]] = value
+    return found
+
+
+def inline(path, seen=()):
+    """Deck text with project includes expanded, so it runs from any folder."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"\.include\s+(\S+)", line, re.I)
+        if match and not match[1].startswith(("/", "$", '"')):
+            target = ROOT / match[1]
+            if target in seen:
+                raise BenchError(f"include loop at {target}")
+            lines.append(inline(target, seen + (target,)))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def with_parameters(text, values):
+    """Replace the .param lines of the named parameters."""
+    for name, value in values.items():
+        text, count = re.subn(rf"^\.param\s+{name}\s*=.*$", f".param {name} = {value:.9g}",
+                              text, flags=re.M)
+        if count != 1:
+            raise BenchError(f"parameter {name} is not set once in the trips deck")
+    return text
+
+
+def simulate(name, text, folder, header, netlist):
+    title, _, body = text.partition("\n")
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}\n")
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / f"{name}.log").write_text(log)
+    if run.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {run.returncode}")
+    if "Transient op started" in log:
+        raise BenchError(f"{name}: an operating point fell back to a transient one")
+    return figures(log)
+
+
+def chain_parameters(chain):
+    missing = [name for name in CHAIN_FIGURES if name not in chain]
+    if missing:
+        raise BenchError("chain deck gave no " + ", ".join(missing))
+    return {
+        "offset_0": chain["offset_mv_gc0"] / 1000,
+        "offset_15": chain["offset_mv_gc15"] / 1000,
+        "gain_0": chain["gain_gc0"],
+        "gain_15": chain["gain_gc15"],
+    }
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"threshold: {missing} is not set", file=sys.stderr)
+        return 2
+    try:
+        chain = simulate("chain", inline(ROOT / "benches/threshold_chain.sp"), folder, header, netlist)
+        parameters = chain_parameters(chain)
+        trips_text = with_parameters(inline(ROOT / "benches/threshold_trips.sp"), parameters)
+        trips = simulate("trips", trips_text, folder, header, netlist)
+        if "error_db" not in trips:
+            raise BenchError("trips deck gave no error_db")
+    except BenchError as error:
+        print(f"threshold: {error}", file=sys.stderr)
+        return 1
+    for name in CHAIN_FIGURES:
+        print(f"{name} = {chain[name]:.6g}")
+    for name, value in trips.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
