@@ -215,3 +215,31 @@ Ideal elements in a drawn block
    its schematic and the pseudo-resistor drive still carried. They were
    removed, and stage 2 carries the drive's wire loads at its own level.
    The unit capacitor of 9.947 um was off the 5 nm grid and is now 9.945 um.
+
+Operating point at slow_cold
+   At slow_cold the chain's operating point still falls back to a transient
+   one for some gain codes and in some benches. ngspice's diagnostics show
+   dynamic gmin stepping stalling near 1e-13 S, where the gmin current on a
+   virtual ground at 0.12 to 0.19 V reaches the feedback pseudo-resistor's
+   bounded current of about 20 fA, and the follower gate going to NaN in the
+   later attempts (the diode pseudo-resistors there exceed 1e15 Ohm at
+   -40 C). Wider stage 2 shifters (24 um instead of 6 um) raised stage 2's
+   virtual grounds from 0.09 to 0.12 V at slow_cold and cured one failing
+   code, and node sets for Newton on stage 2 cured others, but not all.
+   Every bench run now passes its log through tools/op_check.py, so a run
+   whose operating point fell back gives no figure instead of a false one.
+   The rows concerned are listed as open.
+
+Test capacitors with their bottom plates on the gates
+   Turning Cinj and Cts round, so that no top-plate resistor sits on the
+   gates, let the test-mode run converge at slow_cold (0.18 dB), but the
+   follower bench's operating point then failed at tt. The plates were left
+   as they are.
+
+Threshold bench solving the chain at every sweep point
+   With the chain powered during the trip sweeps, each of the 1312 sweep
+   points re-solved the chain, and the first mismatch runs had no figure
+   after 20 minutes. The bench is now two decks run by tools/threshold.py:
+   the chain deck gives the gain and output offset at GC = 0 and 15 in about
+   50 s at tt, and the trips deck sweeps the comparators alone with those
+   figures as parameters.
