@@ -87,7 +87,10 @@ on every configuration in signoff/ and print signoff/pending.
 
     make test
 
-`.ci/run` installs what these need and runs `make test` from a clean clone.
+`.ci/run` installs what these need and runs `make test` from a clean clone,
+printing its wall time and the CPU minutes of each sign-off run. The drawn
+first stage is written by `make layout` (build/layout/pga_stage1.gds and
+doc/pga_stage1_layout.png); `make test` builds the GDS itself.
 
 ## 3 Files
 
@@ -95,9 +98,10 @@ on every configuration in signoff/ and print signoff/pending.
 |---|---|
 | design/ | one SPICE subcircuit per block, nutwake.spice as the top level |
 | rtl/decode.sv | decode logic: GC thermometer, RC one-hot, ASEL decode, RC source select, WUP OR |
+| layout/ | gdstk script of the drawn first stage and its PNG snapshot |
 | benches/ | ngspice testbenches, one per figure group; chip.inc is the whole-chain fixture |
-| signoff/ | sign-off configuration, the locked limits and the list of open items |
-| tools/ | gm/ID tables (gmid.py), decode synthesis and netlist writer, WUP measurement, plot |
+| signoff/ | sign-off configurations (nutwake, pga_stage1), the locked limits and the list of open items |
+| tools/ | gm/ID tables (gmid.py), decode synthesis and netlist writer, threshold bench runner, operating-point check, WUP measurement, plot |
 | tests/ | unit tests of the measurement code, the decode testbench, planted faults |
 | doc/ | design review table, design failures, plots |
 
@@ -108,5 +112,14 @@ The analog benches tie its outputs to their reset values with tie cells.
 
 Devices are sized from gm/ID tables that `make gmid` builds in ngspice at tt,
 slow_cold and fast_hot (build/gmid/summary.md). The kit's MOS wrappers derive
-junction areas and perimeters from W and the finger count, and every
-schematic carries estimated wire loads as the kit's cparasitic.
+junction areas and perimeters from W and the finger count. Every schematic
+block carries estimated wire loads as the kit's cparasitic, except the drawn
+first stage, whose extracted netlist replaces its schematic in every
+whole-chain bench.
+
+Each feedback capacitor is shunted by a balanced thick-oxide NMOS
+pseudo-resistor (design/feedback_resistor.spice) whose gate rides one replica
+VGS above its middle node (design/resistor_drive.spice, with the shared
+reference in design/resistor_bias.spice). It holds 1.2 to 4.5 TOhm over the
+corners, so every virtual ground has a DC level that the simulator solves
+with gmin at 1e-15 and no shunt.
