@@ -19,6 +19,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$")
 CHAIN_FIGURES = ("offset_mv_gc0", "gain_gc0", "offset_mv_gc15", "gain_gc15")
+FALLBACK = "Transient op started"
 
 
 class BenchError(Exception):
@@ -71,13 +72,23 @@ def simulate(name, text, folder, header, netlist):
     title, _, body = text.partition("\n")
     deck = folder / f"{name}.sp"
     deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}\n")
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
+    lines = []
+    with subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, errors="replace") as run:
+        for line in run.stdout:
+            lines.append(line)
+            if FALLBACK in line:
+                # Stop at once, because the run has no valid figure and its
+                # transient operating point alone can take many minutes.
+                run.kill()
+                break
+        run.wait()
+    log = "".join(lines)
     (folder / f"{name}.log").write_text(log)
+    if FALLBACK in log:
+        raise BenchError(f"{name}: an operating point fell back to a transient one")
     if run.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {run.returncode}")
-    if "Transient op started" in log:
-        raise BenchError(f"{name}: an operating point fell back to a transient one")
     return figures(log)
 
 
