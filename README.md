@@ -25,47 +25,62 @@ through on-chip capacitors and buffers one internal node to ATEST.
 
 ## 1 Results
 
-The table below gives each row at the typical corner (tt, 1.2 V, 27 C). Every
-figure is a schematic figure, with the kit's junction areas and estimated
-wire loads. No block is drawn yet, so no figure is extracted, and none comes
-from the model, which is not built yet. Run A is the sign-off run of `.ci/run`
-on a clean clone of commit c7b9d2b, whose circuits are those of this
-revision, read from its run logs before the run had finished;
-run B is `signoff sim signoff/nutwake.toml BENCH --corner tt` for the
-bench of the row, on the same sources. Rows that miss
-at some corner are listed in signoff/pending with their reason and best
-figure. Every chain row misses fast_hot for now, because the whole chain's
-operating point does not converge there.
+The table below gives every row of the specification at the three corners.
+Every figure comes from run C, the `.ci/run` of a clean clone of commit
+ebf5f45, whose circuits are those of this revision (21.6 minutes of wall
+time). That run ended SIGNOFF FAIL, because the function rows at slow_cold
+and the planted pseudo-resistor fault were not yet on the pending list;
+later commits change only that list, the fault and the documents. The first
+PGA stage is extracted from its layout and every other block is schematic,
+with the kit's junction areas and estimated wire loads. No figure comes from
+the model, which is not built yet. "none" means that the run gave no figure,
+because its operating point fell back to a transient one (tools/op_check.py
+refuses such a run) or its transient stopped. Every row with a miss or a
+"none" is in signoff/pending with its reason.
 
-| Row | Limit | tt | Run |
-|---|---|---|---|
-| function_typical (wake after a burst 6 dB over, GC = RC = 8) | at most 500 us | 98.4 us | B |
-| function_quiet_typical (WUP edges in silence) | 0 | 0 | B |
-| gain_error (worst of 16 codes) | at most 0.5 dB | 0.145 dB | A |
-| gain_low_corner (GC = 15) | at most 20 Hz | 0.060 Hz | A |
-| gain_high_corner (GC = 15) | at least 10 kHz | 50.1 kHz | A |
-| thd (800 mVpp differential, GC = 15) | at most -40 dBc | -41.9 dBc | A |
-| noise (gates, 20 Hz to 10 kHz, .noise estimate) | at most 25 uVrms | 18.1 uVrms | A |
-| threshold_error (16 codes, GC = 0 and 15) | at most 2 dB | 0.24 dB | A |
-| test_mode (ATEST against the design value) | at most 1 dB | 0.21 dB | B |
-| supply_current (VDD and VREF) | at most 18 uA | 12.1 uA | B |
-| bias_corner (gate pseudo-resistors on 1 pF) | at most 1 Hz | 0.022 Hz | B |
-| stability_stage1, stage2, cmfb, buffer | at least 45 deg | 77.0, 65.1, 58.9, 63.2 deg | B |
-| bias_startup (1 us and 1 ms ramps) | at most 500 us | 18.0 us | B |
-| wake_delay (lowest, highest threshold) | at most 500 us | 105.7, 95.1 us | B |
-| wake_false (tone 6 dB below, 10 ms) | 0 | 0, 0 | B |
-| threshold_mismatch (20 samples) | at most 2 dB | 24.7 dB, worst of the first four samples | A |
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| gain_error (worst of 16 codes) | at most 0.5 dB | 0.052 dB | none | 0.128 dB |
+| gain_low_corner (GC = 15) | at most 20 Hz | 1.51 Hz | none | 2.29 Hz |
+| gain_high_corner (GC = 15) | at least 10 kHz | 50.1 kHz | none | 66.1 kHz |
+| thd (800 mVpp, GC = 15) | at most -40 dBc | -42.0 dBc | -33.9 dBc | -86.4 dBc |
+| noise (.noise estimate) | at most 25 uVrms | 18.9 uVrms | none | 21.8 uVrms |
+| threshold_error | at most 2 dB | none | none | 0.223 dB |
+| threshold_mismatch (20 samples at tt) | at most 2 dB | none in 19 of 20 samples | | |
+| wake_delay (lowest, highest threshold) | at most 500 us | 104.7, 94.3 us | none | 101.3, 94.1 us |
+| wake_false (lowest, highest threshold) | 0 edges | 0, 0 | none | 0, 0 |
+| test_mode | at most 1 dB | 0.109 dB | 0.175 dB | 0.490 dB |
+| supply_current | at most 18 uA | 12.2 uA | | |
+| bias_corner | at most 1 Hz | 0.0046 Hz | below 0.001 Hz | 0.316 Hz |
+| function_typical, function_quiet_typical | 500 us, 0 edges | 97.4 us, 0 | | |
+| function, function_quiet | 500 us, 0 edges | 97.4 us, 0 | none | 95.6 us, 0 |
+| stability_stage1 | at least 45 deg | 74.3 deg | 75.7 deg | 73.1 deg |
+| stability_stage2 | at least 45 deg | 64.8 deg | 67.7 deg | 60.9 deg |
+| stability_cmfb | at least 45 deg | 58.6 deg | 62.6 deg | 55.6 deg |
+| stability_buffer | at least 45 deg | 63.2 deg | 64.3 deg | 61.1 deg |
+| bias_startup | at most 500 us | 18.0 us | 21.9 us | 14.1 us |
+| powerup_wake, powerup_quiet (own rows) | 500 us, 0 edges | 0.25 us, 1 | none | 0.25 us, 1 |
+| feedback_resistance_min, _max (own rows) | 0.2 to 10 TOhm | 1.24 to 1.32 TOhm | 1.78 to 2.13 TOhm | 2.12 to 16.9 TOhm |
+| model_gain, controller and flow rows | | not built | | |
 
-The stretch rows are missed at tt: THD is -41.9 dBc against -50 dBc, and the
-noise is 18.1 uVrms against 15 uVrms. Note that the chain benches converge
-only with a weak shunt to ground on every node (rshunt = 1e14), which moves
-the virtual grounds at tt and sets bias_corner there. It is listed as open.
+The stretch rows are printed and gate nothing. THD meets -50 dBc only at
+fast_hot, and the noise stays above 15 uVrms at every corner where it was
+measured. The drawn first stage has a configuration of its own,
+signoff/pga_stage1.toml, which ends SIGNOFF PASS in run C (DRC, LVS,
+extraction, the planted layout fault). Its gain against 26.02 dB misses by
+0.051, 0.037 and 0.114 dB extracted at tt, slow_cold and fast_hot, within
+0.2 dB.
 
 The main function at tt is shown below: silence, then a burst 6 dB above
 the threshold at GC = RC = 8, with WUP rising within the first half period.
-The plot is written by `make demo` (tools/plot_function.py) from that run.
+The plot is written by `make demo` (tools/plot_function.py) from that bench
+and is from an earlier revision.
 
 ![Whole chain at tt](doc/function_tt.png)
+
+The drawn first stage is shown below (`make layout`).
+
+![First PGA stage](doc/pga_stage1_layout.png)
 
 ## 2 Use
 
