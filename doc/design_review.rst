@@ -190,9 +190,11 @@ the revised plan was built, and are kept here because they change the plan.
        on every node, which put the virtual grounds at 13 and 27 mV instead
        of about 0.19 V and multiplied the OTA offsets by 13.
      - serious
-     - Balanced gate-biased feedback pseudo-resistors of 1.2 to 4.5 TOhm at
-       every corner (finding 22), and no shunt in any bench. Every chain
-       operating point now converges at gmin = 1e-15.
+     - Balanced gate-biased feedback pseudo-resistors of 1.2 to 2.1 TOhm at
+       tt and slow_cold and up to 16.9 TOhm at fast_hot (finding 22), and no
+       shunt in any bench. The chain operating point converges at
+       gmin = 1e-15 at tt and fast_hot. At slow_cold and in the mismatch
+       samples it still falls back in several benches, which is open.
      - follower bench (vg1p_mv to vg2n_mv, r1p_tohm to r2n_tohm), rows
        feedback_resistance_min and feedback_resistance_max, and
        threshold_mismatch.
@@ -208,10 +210,10 @@ the revised plan was built, and are kept here because they change the plan.
        millisecond, and the bench table priced at that rate needs 356 to
        510 CPU minutes.
      - serious
-     - Partly fixed. The threshold bench keeps the chain powered, so each
-       sweep point starts from a solved chain. The chain operating point
-       still takes about 30 s of gmin stepping, and the transients still
-       take 0.5 us steps.
+     - Partly fixed. The threshold bench solves the chain in one deck and
+       sweeps the comparators alone in another, and stops at the first
+       fallen-back operating point. A whole run took 21.6 minutes on eight
+       cores. The transients still take 0.5 us steps.
      - the CPU time that .ci/run prints; listed in signoff/pending (ci_time).
    * - 16
      - Shorting Cf2 puts stage 2's thick-oxide pair at VCMREF = 0.35 V,
@@ -266,7 +268,8 @@ the revised plan was built, and are kept here because they change the plan.
      - The pair is hv NMOS, sources on the middle node, gate one replica VGS
        above it. resistor_drive copies the middle node with a thick-oxide
        follower and a matched diode, so the middle node carries no current.
-       The resistance is 1.2 to 4.5 TOhm over the corners.
+       The resistance is 1.2 to 2.1 TOhm at tt and slow_cold. At fast_hot
+       stage 2's reads 16.9 TOhm, above its 10 TOhm bound, which is open.
      - rows feedback_resistance_min and feedback_resistance_max; planted
        fault drive_sink_one_unit.
    * - 23

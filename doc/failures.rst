@@ -243,3 +243,15 @@ Threshold bench solving the chain at every sweep point
    the chain deck gives the gain and output offset at GC = 0 and 15 in about
    50 s at tt, and the trips deck sweeps the comparators alone with those
    figures as parameters.
+
+Stage 2 pseudo-resistor at fast_hot
+   Widening the stage 2 shifters raised stage 2's virtual grounds at every
+   corner. At fast_hot its feedback pseudo-resistors then read 16.9 TOhm
+   in run C, against 4.5 TOhm before and a bound of 10 TOhm. Open.
+
+Planted fault with no figure at slow_cold
+   The first planted drive fault (a copy sink of one unit) and the second
+   (a replica of one finger) both move the in-place resistance far out of
+   its row at tt and fast_hot, but at slow_cold the faulty chain's
+   operating point falls back, so signoff reads an error there, not a
+   caught fault. Open until the slow_cold operating point is robust.

@@ -29,8 +29,11 @@ The table below gives every row of the specification at the three corners.
 Every figure comes from run C, the `.ci/run` of a clean clone of commit
 ebf5f45, whose circuits are those of this revision (21.6 minutes of wall
 time). That run ended SIGNOFF FAIL, because the function rows at slow_cold
-and the planted pseudo-resistor fault were not yet on the pending list;
-later commits change only that list, the fault and the documents. The first
+and the planted pseudo-resistor fault were not yet on the pending list.
+Run D, the `.ci/run` of a clean clone of commit 1ddf742 with an empty HOME,
+which adds those rows and replaces the fault, ended SIGNOFF OPEN for
+nutwake and SIGNOFF PASS for pga_stage1 in 27.5 minutes of wall time and
+164 CPU minutes, with the same figures. The first
 PGA stage is extracted from its layout and every other block is schematic,
 with the kit's junction areas and estimated wire loads. No figure comes from
 the model, which is not built yet. "none" means that the run gave no figure,
@@ -135,6 +138,8 @@ whole-chain bench.
 Each feedback capacitor is shunted by a balanced thick-oxide NMOS
 pseudo-resistor (design/feedback_resistor.spice) whose gate rides one replica
 VGS above its middle node (design/resistor_drive.spice, with the shared
-reference in design/resistor_bias.spice). It holds 1.2 to 4.5 TOhm over the
-corners, so every virtual ground has a DC level that the simulator solves
-with gmin at 1e-15 and no shunt.
+reference in design/resistor_bias.spice). It holds 1.2 to 2.1 TOhm at tt and
+slow_cold, so every virtual ground has a DC level set by the circuit, with
+gmin at 1e-15 and no shunt. Stage 2's reaches 16.9 TOhm at fast_hot, and at
+slow_cold several chain operating points still fall back, both listed as
+open.
