@@ -57,7 +57,15 @@ Ratest atest 0  1meg
 * current. Stage 2's virtual grounds follow the shifters, about 0.12, 0.19
 * and 0.28 V over the corners.
 .param vg2_start = {0.19 + 0.75 * (vdd - 1.2)}
-.nodeset v(x1.s1p)={2*vref/9} v(x1.s1n)={2*vref/9} v(x1.outp)={7*vref/18} v(x1.outn)={7*vref/18}
-.nodeset v(x1.xstage2.vgp)={vg2_start} v(x1.xstage2.vgn)={vg2_start}
-.nodeset v(x1.xstage2.midp)={vg2_start} v(x1.xstage2.midn)={vg2_start}
-.nodeset v(x1.xstage2.lsp)={vg2_start} v(x1.xstage2.lsn)={vg2_start}
+.nodeset v(micp)=0
+.nodeset v(micn)=0
+.nodeset v(x1.s1p)={2*vref/9}
+.nodeset v(x1.s1n)={2*vref/9}
+.nodeset v(x1.outp)={7*vref/18}
+.nodeset v(x1.outn)={7*vref/18}
+.nodeset v(x1.xstage2.vgp)={vg2_start}
+.nodeset v(x1.xstage2.vgn)={vg2_start}
+.nodeset v(x1.xstage2.midp)={vg2_start}
+.nodeset v(x1.xstage2.midn)={vg2_start}
+.nodeset v(x1.xstage2.lsp)={vg2_start}
+.nodeset v(x1.xstage2.lsn)={vg2_start}
