@@ -2,7 +2,8 @@
 * chip.inc    whole-chain fixture: supplies, microphone, pins, loads
 * -----------------------------------------------------------------------------
 * The including deck sets gcode, rcode, tmode, asel, amp, tburst and tinj_amp,
-* and may set supply_ramp = 1 after this file for a ramp of tramp from 0 V.
+* and may set supply_ramp = 1 after this file for a ramp of tramp from 0 V,
+* and tburst_end and tburst_negative for bursts of both polarities.
 
 .include design/nutwake.spice
 
@@ -13,10 +14,19 @@ Vdd    vdd   0  dc {vdd}  pwl(0 {vdd*(1 - supply_ramp)}  {tramp} {vdd})
 Vref   vref  0  dc {vref} pwl(0 {vref*(1 - supply_ramp)} {tramp} {vref})
 
 * microphone, C_MIC from the acoustic source and C_P, 1 pF per side
-Vsp    src_p 0  dc 0 ac 1     sin(0 {amp} 1k {tburst} 0)
-Vsn    src_n 0  dc 0 ac 1 180 sin(0 {-amp} 1k {tburst} 0)
-Cmicp  src_p micp 0.8p
-Cmicn  src_n micn 0.8p
+* The burst starts at tburst. A copy of opposite sign at tburst_end stops it,
+* which needs whole periods between the two, and a third source at
+* tburst_negative starts a burst of the other polarity.
+.param tburst_end = 1
+.param tburst_negative = 1
+Vsp    src_p  0      dc 0 ac 1     sin(0 {amp}  1k {tburst} 0)
+Vspe   src_pe src_p  dc 0          sin(0 {-amp} 1k {tburst_end} 0)
+Vspn   src_pn src_pe dc 0          sin(0 {-amp} 1k {tburst_negative} 0)
+Vsn    src_n  0      dc 0 ac 1 180 sin(0 {-amp} 1k {tburst} 0)
+Vsne   src_ne src_n  dc 0          sin(0 {amp}  1k {tburst_end} 0)
+Vsnn   src_nn src_ne dc 0          sin(0 {amp}  1k {tburst_negative} 0)
+Cmicp  src_pn micp 0.8p
+Cmicn  src_nn micn 0.8p
 Cpp    micp  0    0.2p
 Cpn    micn  0    0.2p
 
@@ -49,7 +59,7 @@ Ratest atest 0  1meg
 
 * The virtual grounds and gates rest on TOhm pseudo-resistors, so gmin stays
 * at 1e-15 and no shunt is set.
-.option gmin=1e-15 itl1=100
+.option gmin=1e-15 itl1=300
 
 * Starting levels for Newton only, released before the operating point is
 * solved. gmin stepping alone stalls near 1e-13 S at slow_cold, where the gmin

@@ -1,4 +1,4 @@
-whole chain from the microphone at GC = RC = 8, WUP in silence and after a burst 6 dB above threshold
+whole chain from the microphone at GC = RC = 8, WUP in silence and after bursts of both polarities 6 dB above threshold
 
 .param gcode = 8
 .param rcode = 8
@@ -10,6 +10,10 @@ whole chain from the microphone at GC = RC = 8, WUP in silence and after a burst
 .param amp = 1m
 
 .include benches/chip.inc
+
+* one period of each polarity, the negative one after WUP has cleared
+.param tburst_end = 4.5m
+.param tburst_negative = 5m
 
 .csparam gcode_v = {gcode}
 .csparam rcode_v = {rcode}
@@ -28,7 +32,7 @@ reset
 
 save v(wup) v(micp) v(micn) v(x1.outp) v(x1.outn) v(x1.vthp) v(x1.vthn)
 * A comparator edge stalls the solver at a 5 us step, so the step stays at 0.5 us.
-tran 0.5u 4.5m 0 0.5u
+tran 0.5u 6m 0 0.5u
 set wr_singlescale
 set wr_vecnames
 wrdata wup.dat v(wup)

@@ -14,10 +14,6 @@ PGA gain from the follower outputs at 1 kHz for every gain code, and the -3 dB c
 
 .include benches/chip.inc
 
-* The virtual grounds and gates rest on TOhm pseudo-resistors, so gmin stays
-* at 1e-15 and no shunt is set.
-.option gmin=1e-15 itl1=100
-
 .control
 * ---------------------------------------------------------------- every code
 let error_db = 0

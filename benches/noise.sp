@@ -14,10 +14,8 @@ noise referred to the follower gates over 20 Hz to 10 kHz at GC = 15, estimated 
 
 .include benches/chip.inc
 
-* The virtual grounds and gates rest on TOhm pseudo-resistors, so gmin stays
-* at 1e-15 and no shunt is set. KLU gives wrong .noise results, so the
-* sparse solver is selected.
-.option gmin=1e-15 itl1=100 sparse
+* KLU gives wrong .noise results, so the sparse solver is selected.
+.option sparse
 
 .control
 * ---------------------------------------------------------------- gate to output gain

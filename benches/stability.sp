@@ -101,7 +101,7 @@ Rpin       atest   0     1meg
 
 * The virtual grounds and gates rest on TOhm pseudo-resistors, so gmin stays
 * at 1e-15 and no shunt is set.
-.option gmin=1e-15 itl1=100
+.option gmin=1e-15 itl1=300
 
 .control
 * The stage loops sit inside the stage cells, so each loop gain is recovered

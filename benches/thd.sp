@@ -14,10 +14,6 @@ PGA THD at 800 mVpp differential output, 1 kHz, GC = 15, from a transient and ng
 
 .include benches/chip.inc
 
-* The virtual grounds and gates rest on TOhm pseudo-resistors, so gmin stays
-* at 1e-15 and no shunt is set.
-.option gmin=1e-15 itl1=100
-
 .control
 * ---------------------------------------------------------------- source level
 * The acoustic amplitude is set from the 1 kHz gain, so that the differential

@@ -1,4 +1,4 @@
-WUP delay after a 1 kHz burst 6 dB above the lowest or the highest threshold, from the microphone
+WUP delay after 1 kHz bursts of both polarities 6 dB above the lowest or the highest threshold, from the microphone
 
 * extreme 0 is GC = 15 with RC = 0, extreme 1 is GC = 0 with RC = 15
 .param gcode = {15*(1 - extreme)}
@@ -11,6 +11,10 @@ WUP delay after a 1 kHz burst 6 dB above the lowest or the highest threshold, fr
 .param amp = 1m
 
 .include benches/chip.inc
+
+* one period of each polarity, the negative one after WUP has cleared
+.param tburst_end = 2m
+.param tburst_negative = 2.5m
 
 .csparam gcode_v = {gcode}
 .csparam rcode_v = {rcode}
@@ -29,7 +33,7 @@ reset
 
 save v(wup)
 * A comparator edge stalls the solver at a 5 us step, so the step stays at 0.5 us.
-tran 0.5u 2m 0 0.5u
+tran 0.5u 3.5m 0 0.5u
 set wr_singlescale
 set wr_vecnames
 wrdata wup.dat v(wup)

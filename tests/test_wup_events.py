@@ -43,6 +43,22 @@ class Assertions(unittest.TestCase):
         self.assertIn("quiet_wakes = 2", out)
         self.assertIn("wake_us = 1000.", out)
 
+    def test_longest_of_two_bursts(self):
+        # WUP rises 1.0 ms after the burst at 2 ms and is low before it
+        code, out, _ = run(CASES / "wup_two_pulses.dat", "--vdd", 1.2,
+                           "--burst", 0.5e-3, "--burst-to", 2e-3,
+                           "--burst", 2e-3, "--burst-to", 4e-3)
+        self.assertEqual(code, 0)
+        self.assertIn("wake_us_burst1 = 500.", out)
+        self.assertIn("wake_us_burst2 = 1000.", out)
+        self.assertIn("wake_us = 1000.", out)
+
+    def test_unpaired_burst_fails(self):
+        code, _, err = run(CASES / "wup_two_pulses.dat", "--vdd", 1.2,
+                           "--burst", 0.5e-3, "--burst", 2e-3, "--burst-to", 4e-3)
+        self.assertEqual(code, 1)
+        self.assertIn("--burst-to", err)
+
     def test_delay_counts_from_burst_not_from_zero(self):
         times = [0, 1e-3, 1.1e-3, 2e-3]
         values = [0, 0, 1.2, 1.2]

@@ -84,8 +84,10 @@ def main(argv=None):
     parser.add_argument("--quiet-from", type=float, help="start of the silent or sub-threshold window, s")
     parser.add_argument("--quiet-to", type=float, help="end of that window, s")
     parser.add_argument("--quiet-name", default="quiet_wakes")
-    parser.add_argument("--burst", type=float, help="start of the burst, s")
-    parser.add_argument("--burst-to", type=float, help="end of the window for the wake delay, s")
+    parser.add_argument("--burst", type=float, action="append",
+                        help="start of a burst, s (repeat for each burst)")
+    parser.add_argument("--burst-to", type=float, action="append",
+                        help="end of that burst's window for the wake delay, s")
     parser.add_argument("--delay-name", default="wake_us")
     args = parser.parse_args(argv)
 
@@ -95,11 +97,20 @@ def main(argv=None):
         if args.quiet_from is not None:
             quiet = assertions(times, values, vdd, args.quiet_from, args.quiet_to)
             print(f"{args.quiet_name} = {len(quiet)}")
-        if args.burst is not None:
-            wakes = assertions(times, values, vdd, args.burst, args.burst_to)
-            if not wakes:
-                raise WaveformError(f"WUP never asserted between {args.burst:g} and {args.burst_to:g} s")
-            print(f"{args.delay_name} = {(wakes[0] - args.burst) * 1e6:.3f}")
+        if args.burst:
+            if len(args.burst) != len(args.burst_to or []):
+                raise WaveformError("every --burst needs its own --burst-to")
+            delays = []
+            for start, stop in zip(args.burst, args.burst_to):
+                wakes = assertions(times, values, vdd, start, stop)
+                if not wakes:
+                    raise WaveformError(f"WUP never asserted between {start:g} and {stop:g} s")
+                delays.append((wakes[0] - start) * 1e6)
+            # Each burst is printed, and the row takes the longest delay.
+            if len(delays) > 1:
+                for number, delay in enumerate(delays, start=1):
+                    print(f"{args.delay_name}_burst{number} = {delay:.3f}")
+            print(f"{args.delay_name} = {max(delays):.3f}")
     except (WaveformError, KeyError, OSError, TypeError) as error:
         print(f"wup_events: {error}", file=sys.stderr)
         return 1
