@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR := /tmp
 
-.PHONY: all setup rtl gmid layout demo test unit signoff clean
+.PHONY: all setup rtl gmid layout demo test unit signoff crossings clean
 
 all: rtl gmid build/layout/pga_stage1.gds
 
@@ -83,6 +83,26 @@ signoff: rtl build/layout/pga_stage1.gds
 	exit $$status
 
 test: unit signoff
+
+# ---------------------------------------------------------------- crossings
+# Each block's shortest bench at the supply and corner crossings, one run at a
+# time. A failed run is kept in the summary with its last lines.
+CROSSINGS        := signoff/crossings/nutwake_crossings.toml
+CROSSING_CORNERS := slow_cold_high fast_hot_low slow_cold_fast_passives fast_hot_slow_passives
+CROSSING_BENCHES := startup follower stage1 stability
+
+crossings: rtl build/layout/pga_stage1.gds
+	@mkdir -p build/crossings; \
+	: > build/crossings/summary.txt; \
+	for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSING_CORNERS); do \
+	    log=build/crossings/$$bench.$$corner.txt; \
+	    if $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner > $$log 2>&1; then result=ran; else result=failed; fi; \
+	    echo "== $$bench $$corner $$result" >> build/crossings/summary.txt; \
+	    grep -E "^$$bench $$corner|run.*failed|exited|error" $$log >> build/crossings/summary.txt; \
+	  done; \
+	done; \
+	cat build/crossings/summary.txt
 
 clean:
 	rm -rf build

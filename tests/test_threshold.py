@@ -58,3 +58,34 @@ class Parameters(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class StartingLevels(unittest.TestCase):
+    SAMPLE = ("* tt sample 3\n"
+              ".lib /kit/cornerMOSlv.lib mos_tt_mismatch\n"
+              ".lib /kit/cornerRES.lib res_typ_mismatch\n"
+              ".lib /kit/cornerDIO.lib dio_tt\n"
+              ".option seed=3\n")
+
+    def test_mismatch_libraries_become_nominal(self):
+        nominal = threshold.nominal_header(self.SAMPLE)
+        self.assertIn(".lib /kit/cornerMOSlv.lib mos_tt\n", nominal)
+        self.assertIn(".lib /kit/cornerRES.lib res_typ\n", nominal)
+        self.assertNotIn("mismatch", nominal)
+        self.assertIn(".option seed=3", nominal)
+
+    def test_nominal_corner_needs_no_guess(self):
+        self.assertIsNone(threshold.nominal_header(self.SAMPLE.replace("_mismatch", "")))
+
+    def test_node_sets_skip_branches(self):
+        text = "micp = 0.000000e+00\nx1.s1p = 1.909660e-01\nvdd#branch = -1.2e-05\n"
+        sets = threshold.node_sets(text)
+        self.assertEqual(sets, ".nodeset v(micp)=0\n.nodeset v(x1.s1p)=0.190966\n")
+
+    def test_nan_node_fails(self):
+        with self.assertRaises(threshold.BenchError):
+            threshold.node_sets("x1.s1p = nan\n")
+
+    def test_empty_print_fails(self):
+        with self.assertRaises(threshold.BenchError):
+            threshold.node_sets("no voltages here\n")

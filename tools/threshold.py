@@ -20,6 +20,8 @@ ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$")
 CHAIN_FIGURES = ("offset_mv_gc0", "gain_gc0", "offset_mv_gc15", "gain_gc15")
 FALLBACK = "Transient op started"
+MISMATCH = re.compile(r"^(\.lib\s+\S+\s+\S+?)_mismatch\s*$", re.I | re.M)
+NODE = re.compile(r"^\s*([a-z0-9_.]+)\s+=\s+(\S+)\s*$", re.I)
 
 
 class BenchError(Exception):
@@ -92,6 +94,53 @@ def simulate(name, text, folder, header, netlist):
     return figures(log)
 
 
+def nominal_header(text):
+    """The header of a mismatch sample with the corner's own nominal models."""
+    nominal, count = MISMATCH.subn(r"\1", text)
+    return nominal if count else None
+
+
+def node_sets(text):
+    """.nodeset lines from the node voltages of an ngspice 'print all' file."""
+    lines = []
+    for line in text.splitlines():
+        match = NODE.match(line)
+        if not match or "#" in match[1]:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise BenchError(f"unparsed node voltage: {line.strip()}")
+        if value != value:
+            raise BenchError(f"node voltage is not a number: {line.strip()}")
+        lines.append(f".nodeset v({match[1]})={value:.6g}")
+    if not lines:
+        raise BenchError("the nominal operating point gave no node voltages")
+    return "\n".join(lines) + "\n"
+
+
+def starting_levels(chain_text, folder, header, netlist):
+    """Node sets for a mismatch sample from the nominal chain at its corner.
+
+    From all nodes at zero, Newton on a sample's chain throws the follower
+    gates far off and fails, while from the nominal solution it converges in a
+    few iterations. Only the starting point is taken from the nominal run, so
+    the sample's own operating point is still solved in full.
+    """
+    nominal = nominal_header(Path(header).read_text())
+    if nominal is None:
+        return ""
+    nominal_path = folder / "header_nominal.spice"
+    nominal_path.write_text(nominal)
+    body = chain_text.split("\n.control", 1)[0]
+    guess = f"{body}\n.control\nop\nprint all > nominal_nodes.txt\n.endc\n.end\n"
+    simulate("nominal", guess, folder, str(nominal_path), netlist)
+    nodes = folder / "nominal_nodes.txt"
+    if not nodes.exists():
+        raise BenchError("the nominal operating point wrote no node voltages")
+    return node_sets(nodes.read_text())
+
+
 def chain_parameters(chain):
     missing = [name for name in CHAIN_FIGURES if name not in chain]
     if missing:
@@ -112,7 +161,12 @@ def main():
         print(f"threshold: {missing} is not set", file=sys.stderr)
         return 2
     try:
-        chain = simulate("chain", inline(ROOT / "benches/threshold_chain.sp"), folder, header, netlist)
+        chain_text = inline(ROOT / "benches/threshold_chain.sp")
+        levels = starting_levels(chain_text, folder, header, netlist)
+        if levels:
+            (folder / "nominal_levels.spice").write_text(levels)
+            chain_text = chain_text.replace("\n.control", "\n.include nominal_levels.spice\n.control", 1)
+        chain = simulate("chain", chain_text, folder, header, netlist)
         parameters = chain_parameters(chain)
         trips_text = with_parameters(inline(ROOT / "benches/threshold_trips.sp"), parameters)
         trips = simulate("trips", trips_text, folder, header, netlist)
