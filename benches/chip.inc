@@ -58,14 +58,16 @@ Catest atest 0  20p
 Ratest atest 0  1meg
 
 * The virtual grounds and gates rest on TOhm pseudo-resistors, so gmin stays
-* at 1e-15 and no shunt is set.
+* at 1e-15 and no shunt is set. At slow_cold the last Newton solve after gmin
+* stepping, with the stepping conductance removed, did not converge within 100
+* iterations and did within 300.
 .option gmin=1e-15 itl1=300
 
 * Starting levels for Newton only, released before the operating point is
-* solved. gmin stepping alone stalls near 1e-13 S at slow_cold, where the gmin
-* current on a virtual ground reaches the feedback pseudo-resistor's bounded
-* current. Stage 2's virtual grounds follow the shifters, about 0.12, 0.19
-* and 0.28 V over the corners.
+* solved. From zero, the first iterations throw the follower gates far off
+* their pseudo-resistors' fA range and the gates read NaN, so they start at
+* VSS. Stage 2's virtual grounds follow the shifters, about 0.12, 0.19 and
+* 0.28 V over the corners.
 .param vg2_start = {0.19 + 0.75 * (vdd - 1.2)}
 .nodeset v(micp)=0
 .nodeset v(micn)=0
