@@ -4,9 +4,6 @@
 
 .subckt comparator vdd vss inp1 inn1 inp2 inn2 out vbp vbn
 
-* This first cut has no hysteresis. A current-steering pair on x and y gave
-* 1.7 mV at tt, but whole-chain transients stalled at its edges.
-
 * ---------------------------------------------------------------- input pairs
 * Each pair has its own well on its tail, so the pair near 0.55 V keeps the
 * same VSG as the pair near 0.15 V.
@@ -16,6 +13,22 @@ XM1a   x      inp1   tail1  tail1  sg13_lv_pmos w=20u   l=4u  ng=4    ; 3 nA/um,
 XM1b   y      inn1   tail1  tail1  sg13_lv_pmos w=20u   l=4u  ng=4
 XM2a   x      inp2   tail2  tail2  sg13_lv_pmos w=20u   l=4u  ng=4
 XM2b   y      inn2   tail2  tail2  sg13_lv_pmos w=20u   l=4u  ng=4
+
+* ---------------------------------------------------------------- hysteresis
+* A cross-coupled pair steers Ih into whichever of x and y is higher, so each
+* trip sits Ih away from balance. The loop closes on x and y alone, so the
+* escape at a trip is set by their gate load against a few nA and spans
+* several chain steps. A loop closed from out put the output stage's gain in
+* it, the flip fell inside one step and the chain transient stopped there.
+* Ih is It / 22 from a stack of 0.5 um wide devices, because the ratio of
+* narrower ones drifts by 11 % over the corners.
+XMh1   h1     vbp    vdd    vdd    sg13_lv_pmos w=0.5u  l=10u ng=1    ; five in series, 50 um long, Ih = It / 22
+XMh2   h2     vbp    h1     vdd    sg13_lv_pmos w=0.5u  l=10u ng=1
+XMh3   h3     vbp    h2     vdd    sg13_lv_pmos w=0.5u  l=10u ng=1
+XMh4   h4     vbp    h3     vdd    sg13_lv_pmos w=0.5u  l=10u ng=1
+XMh5   hs     vbp    h4     vdd    sg13_lv_pmos w=0.5u  l=10u ng=1
+XMsx   x      y      hs     vdd    sg13_lv_pmos w=1u    l=1u  ng=1    ; gm/ID 30 at 6 nA, steers fully for 0.15 V
+XMsy   y      x      hs     vdd    sg13_lv_pmos w=1u    l=1u  ng=1
 
 * ---------------------------------------------------------------- mirror load
 * Each load is three 2u by 8u devices in series (48 um2 for offset), since
@@ -36,5 +49,13 @@ XMob1  out    x      ob1    vss    sg13_lv_nmos w=2u    l=8u  ng=1
 XMob2  ob1    x      ob2    vss    sg13_lv_nmos w=2u    l=8u  ng=1
 XMob3  ob2    x      vss    vss    sg13_lv_nmos w=2u    l=8u  ng=1
 XMop   out    vbp    vdd    vdd    sg13_lv_pmos w=2u    l=4u  ng=1    ; unit, 250 nA
+
+* ---------------------------------------------------------------- output load
+* The 1 pF capacitor holds the rising edge to about 5 us (250 nA), so no
+* step of the chain transients holds a whole edge of this high-impedance
+* node, and the edge kicks the threshold buses less. With the wire load
+* alone the chain transient stopped with a too small time step at an edge.
+XCout  out    vss    cparasitic c=15f                                 ; estimate, 150 um of Metal2 to the decode logic
+XCm    out    vss    cap_cmim w=25.8u l=25.8u                          ; 1 pF edge rate
 
 .ends comparator
