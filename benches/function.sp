@@ -27,8 +27,7 @@ alterparam amp = $&amp_src
 reset
 
 save v(wup) v(micp) v(micn) v(x1.outp) v(x1.outn) v(x1.vthp) v(x1.vthn)
-* A comparator edge stalls the solver at a 5 us step, so the step stays at 0.5 us.
-tran 0.5u 4.5m 0 0.5u
+tran 5u 4.5m 0 5u
 set wr_singlescale
 set wr_vecnames
 wrdata wup.dat v(wup)
