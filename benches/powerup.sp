@@ -29,8 +29,7 @@ alterparam amp = $&amp_src
 reset
 
 save v(wup) v(x1.s1p) v(x1.s1n) v(x1.outp) v(x1.outn) v(vdd)
-* A comparator edge stalls the solver at a 5 us step, so the step stays at 0.5 us.
-tran 0.5u 4m 0 0.5u uic
+tran 2u 4m 0 2u uic
 set wr_singlescale
 set wr_vecnames
 wrdata wup.dat v(wup)

@@ -32,8 +32,7 @@ alterparam amp = $&amp_src
 reset
 
 save v(wup)
-* A comparator edge stalls the solver at a 5 us step, so the step stays at 0.5 us.
-tran 0.5u 3.5m 0 0.5u
+tran 2u 3.5m 0 2u
 set wr_singlescale
 set wr_vecnames
 wrdata wup.dat v(wup)
