@@ -1,4 +1,4 @@
-rising trips of both window comparators at every threshold code, referred to the follower gates with the chain's gain and output offset
+rising and falling trips of both window comparators at every threshold code, referred to the follower gates with the chain's gain and output offset
 
 * -----------------------------------------------------------------------------
 * threshold_trips.sp    comparator DC trips over RC
@@ -14,15 +14,19 @@ rising trips of both window comparators at every threshold code, referred to the
 
 * ---------------------------------------------------------------- comparator side
 * The ladder, tap mux, comparators and decode logic, with the PGA outputs
-* replaced by sources at VCMREF +- x VTH(code)/2 behind 10 kOhm. Both x and
-* the code are DC sources, so one nested sweep covers every code.
+* replaced by sources at VCMREF +- x VTH(code)/2 behind 10 kOhm. comp_neg gets
+* its own pair of the opposite sign, so both comparators trip at x = +1.
 Vdd_t      vdd_t   0      {vdd}
 Vref_t     vref    0      {vref}
 Vx_t       x_t     0      {xd}
 Vcode_t    code_t  0      {code_t}
 Bp_t       srcp_t  0      V = {7*vref/18} + 0.5 * v(x_t) * 0.080 * pow(5, v(code_t)/15) * {vref/0.9}
 Bn_t       srcn_t  0      V = {7*vref/18} - 0.5 * v(x_t) * 0.080 * pow(5, v(code_t)/15) * {vref/0.9}
+Bnp_t      srcnp_t 0      V = {7*vref/18} - 0.5 * v(x_t) * 0.080 * pow(5, v(code_t)/15) * {vref/0.9}
+Bnn_t      srcnn_t 0      V = {7*vref/18} + 0.5 * v(x_t) * 0.080 * pow(5, v(code_t)/15) * {vref/0.9}
 Rp_t       srcp_t  outp_t 10k
+Rnp_t      srcnp_t negp_t 10k
+Rnn_t      srcnn_t negn_t 10k
 Rn_t       srcn_t  outn_t 10k
 Xbias_t    vdd_t 0 vbp_t vbn_t bias
 Xladder_t  vref 0
@@ -36,7 +40,7 @@ Xtaps_t    vdd_t 0
 +          tap_sel_b_0 tap_sel_b_1 tap_sel_b_2 tap_sel_b_3 tap_sel_b_4 tap_sel_b_5 tap_sel_b_6 tap_sel_b_7 tap_sel_b_8 tap_sel_b_9 tap_sel_b_10 tap_sel_b_11 tap_sel_b_12 tap_sel_b_13 tap_sel_b_14 tap_sel_b_15
 +          vthp_t vthn_t tap_mux
 Xpos_t     vdd_t 0 outp_t vthp_t vthn_t outn_t pos_t vbp_t vbn_t comparator
-Xneg_t     vdd_t 0 outn_t vthp_t vthn_t outp_t neg_t vbp_t vbn_t comparator
+Xneg_t     vdd_t 0 negn_t vthp_t vthn_t negp_t neg_t vbp_t vbn_t comparator
 Brc0_t     rc0_t   0      V = {vdd} * (floor(v(code_t) + 0.5) - 2 * floor((floor(v(code_t) + 0.5)) / 2))
 Brc1_t     rc1_t   0      V = {vdd} * (floor((floor(v(code_t) + 0.5)) / 2) - 2 * floor((floor(v(code_t) + 0.5)) / 4))
 Brc2_t     rc2_t   0      V = {vdd} * (floor((floor(v(code_t) + 0.5)) / 4) - 2 * floor((floor(v(code_t) + 0.5)) / 8))
@@ -58,32 +62,50 @@ Xdecode_t  0 0 0 0 rc0_t rc1_t rc2_t rc3_t 0 0 0 0 0 0 0 0 pos_t neg_t
 .control
 set error_db = 0
 set cmp_error_db = 0
+set hysteresis_max_mv = 0
 
 * ---------------------------------------------------------------- trips per code
-* x is swept upward from 0.9 to 1.1 for comp_pos and downward from -0.9 to
-* -1.1 for comp_neg, in steps of 0.01 (0.09 dB), inside a sweep of the code.
-* The first rise of each output is its trip, and a comparator that never
-* rises reads x = 10, far outside the row.
-
-* comp_pos
-dc Vx_t 0.9 1.1 0.01 Vcode_t 0 15 1
-let up = v(pos_t) gt vdd_v / 2
-let x_all = real(v(x_t)) + 10 * (1 - up)
-let points = length(x_all) / 16
+* For each code x is swept up from 0.9 to 1.1 and then down, in steps of 0.01
+* (0.09 dB). Each sweep starts from a fresh operating point outside the trip,
+* so the downward one shows the falling trip. The trip is the lowest x with
+* the output high, and a comparator that never rises reads x = 10.
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let first = $code * points
-  let last = first + points - 1
-  let x_trip = vecmin(x_all[first,last])
+  alter Vcode_t dc = $code
   let vth = 0.080 * 5^($code/15) * vref_v / 0.9
-  let trip = x_trip * vth
+
+  dc Vx_t 0.9 1.1 0.01
+  let x_pos = vecmin(real(v(x_t)) + 10 * (1 - (v(pos_t) gt vdd_v / 2)))
+  let x_neg = vecmin(real(v(x_t)) + 10 * (1 - (v(neg_t) gt vdd_v / 2)))
+  dc Vx_t 1.1 0.9 -0.01
+  let x_pos_fall = vecmin(real(v(x_t)) + 10 * (1 - (v(pos_t) gt vdd_v / 2)))
+  let x_neg_fall = vecmin(real(v(x_t)) + 10 * (1 - (v(neg_t) gt vdd_v / 2)))
+
+  let trip = x_pos * vth
+  let trip_neg = -x_neg * vth
   let trip_mv = trip * 1000
+  let trip_neg_mv = trip_neg * 1000
+  let trip_fall_mv = x_pos_fall * vth * 1000
+  let trip_neg_fall_mv = -x_neg_fall * vth * 1000
   echo "trip_mv_rc$code = $&trip_mv"
-  let e_cmp = abs(db(abs(x_trip)))
+  echo "trip_neg_mv_rc$code = $&trip_neg_mv"
+  echo "trip_fall_mv_rc$code = $&trip_fall_mv"
+  echo "trip_neg_fall_mv_rc$code = $&trip_neg_fall_mv"
+
+  let hysteresis_pos = (x_pos - x_pos_fall) * vth * 1000
+  let hysteresis_neg = (x_neg - x_neg_fall) * vth * 1000
+  if hysteresis_pos > $hysteresis_max_mv
+    set hysteresis_max_mv = $&hysteresis_pos
+  end
+  if hysteresis_neg > $hysteresis_max_mv
+    set hysteresis_max_mv = $&hysteresis_neg
+  end
+
+  let e_cmp = max(abs(db(x_pos)), abs(db(x_neg)))
   if e_cmp > $cmp_error_db
     set cmp_error_db = $&e_cmp
   end
-  let e_0 = abs(db((trip - (offset_0)) / gain_0 / (vth / 10^(40/20))))
-  let e_15 = abs(db((trip - (offset_15)) / gain_15 / (vth / 10^(52/20))))
+  let e_0 = max(abs(db((trip - (offset_0)) / gain_0 / (vth / 10^(40/20)))), abs(db((-trip_neg + (offset_0)) / gain_0 / (vth / 10^(40/20)))))
+  let e_15 = max(abs(db((trip - (offset_15)) / gain_15 / (vth / 10^(52/20)))), abs(db((-trip_neg + (offset_15)) / gain_15 / (vth / 10^(52/20)))))
   if e_0 > $error_db
     set error_db = $&e_0
   end
@@ -92,33 +114,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 
-* comp_neg
-dc Vx_t -0.9 -1.1 -0.01 Vcode_t 0 15 1
-let up = v(neg_t) gt vdd_v / 2
-let x_all = real(v(x_t)) - 10 * (1 - up)
-let points = length(x_all) / 16
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let first = $code * points
-  let last = first + points - 1
-  let x_trip = vecmax(x_all[first,last])
-  let vth = 0.080 * 5^($code/15) * vref_v / 0.9
-  let trip = x_trip * vth
-  let trip_mv = trip * 1000
-  echo "trip_neg_mv_rc$code = $&trip_mv"
-  let e_cmp = abs(db(abs(x_trip)))
-  if e_cmp > $cmp_error_db
-    set cmp_error_db = $&e_cmp
-  end
-  let e_0 = abs(db((-trip + (offset_0)) / gain_0 / (vth / 10^(40/20))))
-  let e_15 = abs(db((-trip + (offset_15)) / gain_15 / (vth / 10^(52/20))))
-  if e_0 > $error_db
-    set error_db = $&e_0
-  end
-  if e_15 > $error_db
-    set error_db = $&e_15
-  end
-end
-
+echo "hysteresis_max_mv = $hysteresis_max_mv"
 echo "cmp_error_db = $cmp_error_db"
 echo "error_db = $error_db"
 .endc
