@@ -7,7 +7,10 @@
 + enb_0 enb_1 enb_2 enb_3 enb_4 enb_5 enb_6 enb_7 enb_8 enb_9 enb_10 enb_11 enb_12 enb_13 enb_14
 
 * ---------------------------------------------------------------- amplifier
-Xota    vdd vss vgp vgn outp outn vcmref vbp vbn ota tail=3 out=2 win=48u fin=4 wrep=8u ccw=24.43u
+* The OTA has a linear common-mode sense of its own (stage2_ota below),
+* because the output swings 0.2 V per side, four times the range of the
+* shared OTA's sense pairs.
+Xota    vdd vss vgp vgn outp outn vcmref vbp vbn stage2_ota
 
 * ---------------------------------------------------------------- input capacitors, 20 units of 100 fF a side
 XCip1   inp  vgp  cap_cmim w=8.110u l=8.110u
@@ -239,8 +242,8 @@ XMlin   lsn   vbn   vss  vss  sg13_lv_nmos w=0.5u l=4u ng=1
 * virtual grounds sit at the shifter level.
 XRfp    vgp  lsn  midp gatep vss feedback_resistor
 XRfn    vgn  lsp  midn gaten vss feedback_resistor
-XDp     vdd  vss  midp gatep vbpr vbnr resistor_drive
-XDn     vdd  vss  midn gaten vbpr vbnr resistor_drive
+XDp     vdd  vss  midp gatep vbpr vbnr stage2_drive
+XDn     vdd  vss  midn gaten vbpr vbnr stage2_drive
 
 * ---------------------------------------------------------------- reset
 * Each virtual ground goes to its shifter output, not across Cf2, because at
@@ -255,3 +258,85 @@ XCwgp   gatep vss  cparasitic c=5f                              ; estimate, driv
 XCwgn   gaten vss  cparasitic c=5f
 
 .ends pga_stage2
+
+* -----------------------------------------------------------------------------
+* stage2_ota    two-stage Miller OTA with resistive common-mode sense
+* -----------------------------------------------------------------------------
+
+* Stage 1's OTA with the sizes of stage 2 and another common-mode loop. Two
+* sense pairs that each compare one output with vcm saturate beyond about
+* 50 mV per side, so at 0.2 V per side the loop lost its gain at every peak
+* and the output common mode fell by up to 0.12 V at slow_cold, driving the
+* low side into its driver's triode region. A resistive average keeps the
+* sense linear over the whole swing.
+
+.subckt stage2_ota vdd vss inp inn outp outn vcm vbp vbn
+
+* ---------------------------------------------------------------- input stage
+XMtail  tail  vbp   vdd   vdd   sg13_lv_pmos w=6u   l=4u  ng=3     ; three units, VSD 0.28 V at slow_cold
+XM1     xp    inp   tail  tail  sg13_hv_pmos w=48u  l=1u  ng=4     ; gm/ID 32 at 4 nA/um, VSG 0.68 V at slow_cold
+XM2     xn    inn   tail  tail  sg13_hv_pmos w=48u  l=1u  ng=4
+XM1r    rep   inp   tail  tail  sg13_hv_pmos w=8u   l=1u  ng=1     ; replica, a sixth of M1
+XM2r    rep   inn   tail  tail  sg13_hv_pmos w=8u   l=1u  ng=1
+
+* loads, mirrored from the replica
+XMrep   frep  rep   vss   vss   sg13_lv_nmos w=2u   l=4u  ng=2
+XMrepk  rep   vcas  frep  vss   sg13_lv_nmos w=1u   l=1u  ng=1     ; holds the replica at the load drain voltage
+XM3     fp    rep   vss   vss   sg13_lv_nmos w=6u   l=4u  ng=6     ; three times XMrep, so M3 carries M1's share
+XM4     fn    rep   vss   vss   sg13_lv_nmos w=6u   l=4u  ng=6
+XM3c    fp    cmc   vss   vss   sg13_lv_nmos w=1u   l=4u  ng=1     ; common-mode trim, half of XMd1
+XM4c    fn    cmc   vss   vss   sg13_lv_nmos w=1u   l=4u  ng=1
+XM3k    xp    vcas  fp    vss   sg13_lv_nmos w=4u   l=1u  ng=2     ; cascode, lv NMOS gain is only 60 at L 4u
+XM4k    xn    vcas  fn    vss   sg13_lv_nmos w=4u   l=1u  ng=2
+XMbl1   xp    vbp   vdd   vdd   sg13_lv_pmos w=1u   l=4u  ng=1     ; bleed, IU/2
+XMbl2   xn    vbp   vdd   vdd   sg13_lv_pmos w=1u   l=4u  ng=1
+
+* cascode bias
+XMcb1   vcas  vbp   vdd   vdd   sg13_lv_pmos w=2u   l=4u  ng=1
+XMcb2   vcas  vcas  vss   vss   sg13_lv_nmos w=0.4u l=12u ng=1     ; strong inversion, loads at 0.11 V at slow_cold
+
+* ---------------------------------------------------------------- output stage
+XM5     outp  vbp   vdd   vdd   sg13_lv_pmos w=4u   l=4u  ng=2     ; two units
+XM6     outp  xp    vss   vss   sg13_lv_nmos w=1u   l=8u  ng=1     ; VDSsat 0.13 V at slow_cold, gate 0.38 V leaves the cascode room
+XM7     outn  vbp   vdd   vdd   sg13_lv_pmos w=4u   l=4u  ng=2
+XM8     outn  xn    vss   vss   sg13_lv_nmos w=1u   l=8u  ng=1
+
+* Miller capacitors, 900 fF
+XCcp    xp    outp  cap_cmim w=24.43u l=24.43u
+XCcn    xn    outn  cap_cmim w=24.43u l=24.43u
+
+* ---------------------------------------------------------------- common-mode feedback
+* Each side is 2 MOhm of rhigh, so at 0.2 V the average draws 100 nA, a third
+* of the output bias at slow_cold. No DC flows while the outputs are balanced.
+XRsp1   outp  sp    vss   rhigh w=0.5u l=368u
+XRsp2   sp    cms   vss   rhigh w=0.5u l=368u
+XRsn1   outn  sn    vss   rhigh w=0.5u l=368u
+XRsn2   sn    cms   vss   rhigh w=0.5u l=368u
+
+XMta    ta    vbp   vdd   vdd   sg13_lv_pmos w=4u   l=4u  ng=2     ; two units
+XMa1    cmc   cms   ta    ta    sg13_lv_pmos w=4u   l=4u  ng=2     ; gm/ID 25 at 47 nA/um, VSG 0.45 V at slow_cold
+XMa2    cmr   vcm   ta    ta    sg13_lv_pmos w=4u   l=4u  ng=2
+XMd1    cmc   cmc   vss   vss   sg13_lv_nmos w=2u   l=4u  ng=2
+XMd2    cmr   cmr   vss   vss   sg13_lv_nmos w=2u   l=4u  ng=2
+
+.ends stage2_ota
+
+* -----------------------------------------------------------------------------
+* stage2_drive    gate drive of stage 2's feedback pseudo-resistors
+* -----------------------------------------------------------------------------
+
+* resistor_drive with a replica of half the width. At fast_hot each side of
+* a stack leaks about 10 fA into the substrate at 0.33 V, as much as the
+* channel current that stage 1's drive gives at 10 mV. Stage 2's stacks
+* therefore carry twice that current, so the leakage stays a minor share.
+
+.subckt stage2_drive vdd vss mid gate vbpr vbnr
+
+XMsr   r     vbpr  vdd   vdd   sg13_hv_pmos w=1u   l=4u  ng=2     ; two units
+XMsg   gate  vbpr  vdd   vdd   sg13_hv_pmos w=0.5u l=4u  ng=1     ; one unit
+XMf1   vss   mid   r     r     sg13_hv_pmos w=10u  l=1u  ng=2     ; thick gate on mid, VSG 0.4 to 0.6 V
+XMf2   copy  copy  r     r     sg13_hv_pmos w=10u  l=1u  ng=2
+XMrep  gate  gate  copy  vss   sg13_hv_nmos w=100u l=0.5u ng=10   ; W/L 200, half that of resistor_drive
+XMk    copy  vbnr  vss   vss   sg13_hv_nmos w=1u   l=4u  ng=2     ; two units
+
+.ends stage2_drive
