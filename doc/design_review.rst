@@ -191,8 +191,8 @@ the revised plan was built, and are kept here because they change the plan.
        of about 0.19 V and multiplied the OTA offsets by 13.
      - serious
      - Balanced gate-biased feedback pseudo-resistors of 1.2 to 2.1 TOhm at
-       tt and slow_cold and up to 16.9 TOhm at fast_hot (finding 22), and no
-       shunt in any bench. The chain operating point converges at
+       tt and slow_cold (finding 22), with stage 2 on a drive of its own at
+       0.6 to 0.9 TOhm over the corners, and no shunt in any bench. The chain operating point converges at
        gmin = 1e-15 at tt and fast_hot. At slow_cold and in the mismatch
        samples it still falls back in several benches, which is open.
      - follower bench (vg1p_mv to vg2n_mv, r1p_tohm to r2n_tohm), rows
@@ -269,7 +269,9 @@ the revised plan was built, and are kept here because they change the plan.
        above it. resistor_drive copies the middle node with a thick-oxide
        follower and a matched diode, so the middle node carries no current.
        The resistance is 1.2 to 2.1 TOhm at tt and slow_cold. At fast_hot
-       stage 2's reads 16.9 TOhm, above its 10 TOhm bound, which is open.
+       Stage 2 has a drive of its own with half the replica width, so its
+       stacks' channel current stays well above their junction leakage at
+       fast_hot (0.83 TOhm there, 16.9 TOhm with the shared drive).
      - rows feedback_resistance_min and feedback_resistance_max; planted
        fault drive_sink_one_unit.
    * - 23

@@ -78,6 +78,17 @@ Pseudo-resistor capacitance
    capacitor, about 1 dB of gain. Fixed with chains of short devices, whose
    capacitance the feedback capacitors now include.
 
+Stage 2 distortion at slow_cold
+   The thd bench gave -33.9 dBc at slow_cold. The output common mode fell
+   from 0.33 V to 0.21 V at each peak, so the low side reached 22 mV and
+   its driver went into triode while the high side stopped at 0.40 V. The
+   shared OTA senses the common mode with one lv PMOS pair per output, which
+   is linear only to about 50 mV per side, so at 0.2 V per side the
+   common-mode loop lost its gain near every peak and could not hold the
+   level. Stage 2 now has its own OTA (stage2_ota in design/pga_stage2.spice)
+   that averages the outputs through 2 MOhm of rhigh per side into one sense
+   pair, and the bench gives -80.3 dBc at slow_cold.
+
 Stage 2 common-mode phase margin
    The second stage's common-mode loop had 44.4 degrees at tt with 0.6 pF of
    compensation. Raised to 0.9 pF (51.2 degrees).
@@ -247,7 +258,15 @@ Threshold bench solving the chain at every sweep point
 Stage 2 pseudo-resistor at fast_hot
    Widening the stage 2 shifters raised stage 2's virtual grounds at every
    corner. At fast_hot its feedback pseudo-resistors then read 16.9 TOhm
-   in run C, against 4.5 TOhm before and a bound of 10 TOhm. Open.
+   in run C, against 4.5 TOhm before and a bound of 10 TOhm. The drive
+   tracked the middle node within 4 mV, and the channel resistance was
+   only 0.8 TOhm. Each side of a stack leaks about 10 fA into the substrate
+   at 0.33 V and 85 C, as much as its channel current at the probe's 10 mV,
+   so the probe current at the driven end nearly cancelled. Stage 2 now has
+   a drive of its own (stage2_drive in design/pga_stage2.spice) whose
+   replica is half as wide, which doubles the channel current. The follower
+   bench reads 0.83, 0.63 and 0.88 TOhm for stage 2 at fast_hot, tt and
+   slow_cold, with its virtual grounds unchanged at 0.33, 0.22 and 0.12 V.
 
 Planted fault with no figure at slow_cold
    The first planted drive fault (a copy sink of one unit) and the second

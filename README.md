@@ -140,6 +140,7 @@ pseudo-resistor (design/feedback_resistor.spice) whose gate rides one replica
 VGS above its middle node (design/resistor_drive.spice, with the shared
 reference in design/resistor_bias.spice). It holds 1.2 to 2.1 TOhm at tt and
 slow_cold, so every virtual ground has a DC level set by the circuit, with
-gmin at 1e-15 and no shunt. Stage 2's reaches 16.9 TOhm at fast_hot, and at
-slow_cold several chain operating points still fall back, both listed as
-open.
+gmin at 1e-15 and no shunt. Stage 2 has its own drive with half the replica
+width (0.6 to 0.9 TOhm), because at fast_hot the stacks' junction leakage
+otherwise matches their channel current. At slow_cold several chain
+operating points still fall back, which is listed as open.
