@@ -9,17 +9,24 @@ rising and falling trips of both window comparators at every threshold code, ref
 .param offset_15 = 0
 .param gain_0    = 100
 .param gain_15   = 398.1
-.param xd = 0
-.param code_t = 0
+.param slot   = 1m
+.param x_low  = 0.75
+.param x_high = 1.3
 
 * ---------------------------------------------------------------- comparator side
 * The ladder, tap mux, comparators and decode logic, with the PGA outputs
 * replaced by sources at VCMREF +- x VTH(code)/2 behind 10 kOhm. comp_neg gets
 * its own pair of the opposite sign, so both comparators trip at x = +1.
+* Each code has its own slot, in which x ramps from x_low to x_high and back.
+* The code steps while x is held at zero, so a half-switched code never trips.
 Vdd_t      vdd_t   0      {vdd}
 Vref_t     vref    0      {vref}
-Vx_t       x_t     0      {xd}
-Vcode_t    code_t  0      {code_t}
+Vrc0_t     rc0_t   0      pulse(0 {vdd} {1*slot} 1u 1u {1*slot-1u} {2*slot})
+Vrc1_t     rc1_t   0      pulse(0 {vdd} {2*slot} 1u 1u {2*slot-1u} {4*slot})
+Vrc2_t     rc2_t   0      pulse(0 {vdd} {4*slot} 1u 1u {4*slot-1u} {8*slot})
+Vrc3_t     rc3_t   0      pulse(0 {vdd} {8*slot} 1u 1u {8*slot-1u} {16*slot})
+Bcode_t    code_t  0      V = (v(rc0_t) + 2 * v(rc1_t) + 4 * v(rc2_t) + 8 * v(rc3_t)) / {vdd}
+Vx_t       x_t     0      pwl(0 0 {0.05*slot} {x_low} {0.5*slot} {x_high} {0.95*slot} {x_low} {slot} 0 r=0)
 Bp_t       srcp_t  0      V = {7*vref/18} + 0.5 * v(x_t) * 0.080 * pow(5, v(code_t)/15) * {vref/0.9}
 Bn_t       srcn_t  0      V = {7*vref/18} - 0.5 * v(x_t) * 0.080 * pow(5, v(code_t)/15) * {vref/0.9}
 Bnp_t      srcnp_t 0      V = {7*vref/18} - 0.5 * v(x_t) * 0.080 * pow(5, v(code_t)/15) * {vref/0.9}
@@ -41,10 +48,6 @@ Xtaps_t    vdd_t 0
 +          vthp_t vthn_t tap_mux
 Xpos_t     vdd_t 0 outp_t vthp_t vthn_t outn_t pos_t vbp_t vbn_t comparator
 Xneg_t     vdd_t 0 negn_t vthp_t vthn_t negp_t neg_t vbp_t vbn_t comparator
-Brc0_t     rc0_t   0      V = {vdd} * (floor(v(code_t) + 0.5) - 2 * floor((floor(v(code_t) + 0.5)) / 2))
-Brc1_t     rc1_t   0      V = {vdd} * (floor((floor(v(code_t) + 0.5)) / 2) - 2 * floor((floor(v(code_t) + 0.5)) / 4))
-Brc2_t     rc2_t   0      V = {vdd} * (floor((floor(v(code_t) + 0.5)) / 4) - 2 * floor((floor(v(code_t) + 0.5)) / 8))
-Brc3_t     rc3_t   0      V = {vdd} * floor((floor(v(code_t) + 0.5)) / 8)
 Xdecode_t  0 0 0 0 rc0_t rc1_t rc2_t rc3_t 0 0 0 0 0 0 0 0 pos_t neg_t
 +          en_t_0 en_t_1 en_t_2 en_t_3 en_t_4 en_t_5 en_t_6 en_t_7 en_t_8 en_t_9 en_t_10 en_t_11 en_t_12 en_t_13 en_t_14
 +          enb_t_0 enb_t_1 enb_t_2 enb_t_3 enb_t_4 enb_t_5 enb_t_6 enb_t_7 enb_t_8 enb_t_9 enb_t_10 enb_t_11 enb_t_12 enb_t_13 enb_t_14
@@ -58,28 +61,33 @@ Xdecode_t  0 0 0 0 rc0_t rc1_t rc2_t rc3_t 0 0 0 0 0 0 0 0 pos_t neg_t
 .csparam offset_15 = {offset_15}
 .csparam gain_0 = {gain_0}
 .csparam gain_15 = {gain_15}
+.csparam slot_s = {slot}
 
 .control
 set error_db = 0
 set cmp_error_db = 0
 set hysteresis_max_mv = 0
+let t_stop = 16 * slot_s
+tran 1u $&t_stop 0 2u
 
 * ---------------------------------------------------------------- trips per code
-* For each code x is swept up from 0.9 to 1.1 and then down, in steps of 0.01
-* (0.09 dB). Each sweep starts from a fresh operating point outside the trip,
-* so the downward one shows the falling trip. The trip is the lowest x with
-* the output high, and a comparator that never rises reads x = 10.
+* The ramps take 450 us each way, so the 5 us output edge moves a trip by
+* less than 0.1 % of x. The rising trip is the lowest x with the output high
+* on the way up, the falling trip the lowest x still high on the way down,
+* and a comparator that never rises reads x = 10.
+let half = vdd_v / 2
+let pos_high = v(pos_t) gt half
+let neg_high = v(neg_t) gt half
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alter Vcode_t dc = $code
+  let t0 = $code * slot_s
+  let up = (time ge t0 + 0.05 * slot_s) * (time le t0 + 0.5 * slot_s)
+  let down = (time gt t0 + 0.5 * slot_s) * (time le t0 + 0.95 * slot_s)
   let vth = 0.080 * 5^($code/15) * vref_v / 0.9
 
-  dc Vx_t 0.9 1.1 0.01
-  let x_pos = vecmin(real(v(x_t)) + 10 * (1 - (v(pos_t) gt vdd_v / 2)))
-  let x_neg = vecmin(real(v(x_t)) + 10 * (1 - (v(neg_t) gt vdd_v / 2)))
-  dc Vx_t 1.1 0.9 -0.01
-  let x_pos_fall = vecmin(real(v(x_t)) + 10 * (1 - (v(pos_t) gt vdd_v / 2)))
-  let x_neg_fall = vecmin(real(v(x_t)) + 10 * (1 - (v(neg_t) gt vdd_v / 2)))
-
+  let x_pos = vecmin(v(x_t) + 10 * (1 - pos_high * up))
+  let x_neg = vecmin(v(x_t) + 10 * (1 - neg_high * up))
+  let x_pos_fall = vecmin(v(x_t) + 10 * (1 - pos_high * down))
+  let x_neg_fall = vecmin(v(x_t) + 10 * (1 - neg_high * down))
   let trip = x_pos * vth
   let trip_neg = -x_neg * vth
   let trip_mv = trip * 1000

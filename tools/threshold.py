@@ -6,7 +6,7 @@
 
 The chain deck gives the PGA gain and output offset at GC = 0 and 15, and the
 trips deck finds the comparator DC trips with those figures set as
-parameters, so the trip sweeps never solve the chain. Figures are printed as
+parameters, so the trip ramps never solve the chain. Figures are printed as
 "name = value". Any failed or missing simulation exits non-zero.
 """
 
