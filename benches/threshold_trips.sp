@@ -17,16 +17,17 @@ rising and falling trips of both window comparators at every threshold code, ref
 * The ladder, tap mux, comparators and decode logic, with the PGA outputs
 * replaced by sources at VCMREF +- x VTH(code)/2 behind 10 kOhm. comp_neg gets
 * its own pair of the opposite sign, so both comparators trip at x = +1.
-* Each code has its own slot, in which x ramps from x_low to x_high and back.
-* The code steps while x is held at zero, so a half-switched code never trips.
+* Each code has its own transient, in which x ramps from x_low to x_high and
+* back. The code is set between transients, because a code step inside one
+* stopped the run with a too small time step at the tap mux.
 Vdd_t      vdd_t   0      {vdd}
 Vref_t     vref    0      {vref}
-Vrc0_t     rc0_t   0      pulse(0 {vdd} {1*slot} 1u 1u {1*slot-1u} {2*slot})
-Vrc1_t     rc1_t   0      pulse(0 {vdd} {2*slot} 1u 1u {2*slot-1u} {4*slot})
-Vrc2_t     rc2_t   0      pulse(0 {vdd} {4*slot} 1u 1u {4*slot-1u} {8*slot})
-Vrc3_t     rc3_t   0      pulse(0 {vdd} {8*slot} 1u 1u {8*slot-1u} {16*slot})
+Vrc0_t     rc0_t   0      0
+Vrc1_t     rc1_t   0      0
+Vrc2_t     rc2_t   0      0
+Vrc3_t     rc3_t   0      0
 Bcode_t    code_t  0      V = (v(rc0_t) + 2 * v(rc1_t) + 4 * v(rc2_t) + 8 * v(rc3_t)) / {vdd}
-Vx_t       x_t     0      pwl(0 0 {0.05*slot} {x_low} {0.5*slot} {x_high} {0.95*slot} {x_low} {slot} 0 r=0)
+Vx_t       x_t     0      pwl(0 0 {0.05*slot} {x_low} {0.5*slot} {x_high} {0.95*slot} {x_low} {slot} 0)
 Bp_t       srcp_t  0      V = {7*vref/18} + 0.5 * v(x_t) * 0.080 * pow(5, v(code_t)/15) * {vref/0.9}
 Bn_t       srcn_t  0      V = {7*vref/18} - 0.5 * v(x_t) * 0.080 * pow(5, v(code_t)/15) * {vref/0.9}
 Bnp_t      srcnp_t 0      V = {7*vref/18} - 0.5 * v(x_t) * 0.080 * pow(5, v(code_t)/15) * {vref/0.9}
@@ -67,21 +68,31 @@ Xdecode_t  0 0 0 0 rc0_t rc1_t rc2_t rc3_t 0 0 0 0 0 0 0 0 pos_t neg_t
 set error_db = 0
 set cmp_error_db = 0
 set hysteresis_max_mv = 0
-let t_stop = 16 * slot_s
-tran 1u $&t_stop 0 2u
 
 * ---------------------------------------------------------------- trips per code
-* The ramps take 450 us each way, so the 5 us output edge moves a trip by
-* less than 0.1 % of x. The rising trip is the lowest x with the output high
-* on the way up, the falling trip the lowest x still high on the way down,
-* and a comparator that never rises reads x = 10.
-let half = vdd_v / 2
-let pos_high = v(pos_t) gt half
-let neg_high = v(neg_t) gt half
+* The ramps take 450 us each way. The rising trip is the lowest x with the
+* output high on the way up, the falling trip the lowest x still high on the
+* way down, and a comparator that never rises reads x = 10.
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let t0 = $code * slot_s
-  let up = (time ge t0 + 0.05 * slot_s) * (time le t0 + 0.5 * slot_s)
-  let down = (time gt t0 + 0.5 * slot_s) * (time le t0 + 0.95 * slot_s)
+  let bit0 = $code - 2 * floor($code / 2)
+  let bit1 = floor($code / 2) - 2 * floor($code / 4)
+  let bit2 = floor($code / 4) - 2 * floor($code / 8)
+  let bit3 = floor($code / 8)
+  let level0 = bit0 * vdd_v
+  let level1 = bit1 * vdd_v
+  let level2 = bit2 * vdd_v
+  let level3 = bit3 * vdd_v
+  alter Vrc0_t dc = $&level0
+  alter Vrc1_t dc = $&level1
+  alter Vrc2_t dc = $&level2
+  alter Vrc3_t dc = $&level3
+  tran 1u $&slot_s 0 5u
+
+  let half = vdd_v / 2
+  let pos_high = v(pos_t) gt half
+  let neg_high = v(neg_t) gt half
+  let up = (time ge 0.05 * slot_s) * (time le 0.5 * slot_s)
+  let down = (time gt 0.5 * slot_s) * (time le 0.95 * slot_s)
   let vth = 0.080 * 5^($code/15) * vref_v / 0.9
 
   let x_pos = vecmin(v(x_t) + 10 * (1 - pos_high * up))

@@ -56,9 +56,6 @@ class Parameters(unittest.TestCase):
             threshold.with_parameters(self.DECK, {"gain_15": 398.0})
 
 
-if __name__ == "__main__":
-    unittest.main()
-
 
 class StartingLevels(unittest.TestCase):
     SAMPLE = ("* tt sample 3\n"
@@ -89,3 +86,27 @@ class StartingLevels(unittest.TestCase):
     def test_empty_print_fails(self):
         with self.assertRaises(threshold.BenchError):
             threshold.node_sets("no voltages here\n")
+
+
+class GainCodeDecks(unittest.TestCase):
+    CHAIN = ("title\n.param gcode = 0\n.nodeset v(micp)=0\n.NODESET v(x1.outp)={7*vref/18}\nR1 a 0 1k\n"
+             ".control\nforeach code 0 15\n  op\nend\n.endc\n")
+
+    def test_node_sets_removed(self):
+        text = threshold.without_node_sets(self.CHAIN)
+        self.assertNotIn("nodeset", text.lower())
+        self.assertIn("R1 a 0 1k", text)
+
+    def test_one_gain_code(self):
+        text = threshold.at_gain_code(self.CHAIN, 15)
+        self.assertIn("foreach code 15\n", text)
+        self.assertNotIn("foreach code 0 15", text)
+        self.assertIn(".param gcode = 15\n", text)
+
+    def test_deck_without_the_loop_fails(self):
+        with self.assertRaises(threshold.BenchError):
+            threshold.at_gain_code(self.CHAIN.replace("0 15", "0 7 15"), 0)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -119,26 +119,59 @@ def node_sets(text):
     return "\n".join(lines) + "\n"
 
 
-def starting_levels(chain_text, folder, header, netlist):
-    """Node sets for a mismatch sample from the nominal chain at its corner.
+def without_node_sets(text):
+    """Deck text without its own .nodeset lines."""
+    return re.sub(r"^\.nodeset\b.*\n?", "", text, flags=re.M | re.I)
+
+
+def at_gain_code(chain_text, code):
+    """The chain deck reduced to one gain code."""
+    text, count = re.subn(r"^foreach code 0 15$", f"foreach code {code}", chain_text, flags=re.M)
+    if count != 1:
+        raise BenchError("the chain deck has no loop over GC = 0 and 15")
+    text, count = re.subn(r"^\.param gcode\s*=.*$", f".param gcode = {code}", text, flags=re.M)
+    if count != 1:
+        raise BenchError("the chain deck does not set gcode once")
+    return text
+
+
+def solved_levels(name, body, folder, header, netlist):
+    """Node sets from the operating point of a deck body."""
+    nodes = folder / f"{name}_nodes.txt"
+    nodes.unlink(missing_ok=True)
+    deck = f"{body}\n.control\nop\nprint all > {nodes.name}\n.endc\n.end\n"
+    simulate(name, deck, folder, header, netlist)
+    if not nodes.exists():
+        raise BenchError(f"{name}: the operating point wrote no node voltages")
+    return node_sets(nodes.read_text())
+
+
+def sample_chain(chain_text, nominal, folder, header, netlist):
+    """Chain figures of a mismatch sample, one gain code at a time.
 
     From all nodes at zero, Newton on a sample's chain throws the follower
-    gates far off and fails, while from the nominal solution it converges in a
-    few iterations. Only the starting point is taken from the nominal run, so
-    the sample's own operating point is still solved in full.
+    gates far off and fails. From the nominal solution at the same code the
+    sample's operating point converges, but the AC analysis that follows
+    starts again from the node sets and does not, so the sample's own
+    solution is solved first and set for the chain deck. Only starting points
+    are taken from other runs, so every figure is the sample's own.
     """
-    nominal = nominal_header(Path(header).read_text())
-    if nominal is None:
-        return ""
     nominal_path = folder / "header_nominal.spice"
     nominal_path.write_text(nominal)
-    body = chain_text.split("\n.control", 1)[0]
-    guess = f"{body}\n.control\nop\nprint all > nominal_nodes.txt\n.endc\n.end\n"
-    simulate("nominal", guess, folder, str(nominal_path), netlist)
-    nodes = folder / "nominal_nodes.txt"
-    if not nodes.exists():
-        raise BenchError("the nominal operating point wrote no node voltages")
-    return node_sets(nodes.read_text())
+    found = {}
+    for code in (0, 15):
+        text = at_gain_code(chain_text, code)
+        body = text.split("\n.control", 1)[0]
+        levels = solved_levels(f"nominal_gc{code}", body, folder, str(nominal_path), netlist)
+        start = folder / f"nominal_levels_gc{code}.spice"
+        start.write_text(levels)
+        own_body = without_node_sets(body) + f"\n.include {start.name}"
+        levels = solved_levels(f"sample_gc{code}", own_body, folder, header, netlist)
+        own = folder / f"sample_levels_gc{code}.spice"
+        own.write_text(levels)
+        deck = without_node_sets(text).replace("\n.control", f"\n.include {own.name}\n.control", 1)
+        found.update(simulate(f"chain_gc{code}", deck, folder, header, netlist))
+    return found
 
 
 def chain_parameters(chain):
@@ -162,11 +195,11 @@ def main():
         return 2
     try:
         chain_text = inline(ROOT / "benches/threshold_chain.sp")
-        levels = starting_levels(chain_text, folder, header, netlist)
-        if levels:
-            (folder / "nominal_levels.spice").write_text(levels)
-            chain_text = chain_text.replace("\n.control", "\n.include nominal_levels.spice\n.control", 1)
-        chain = simulate("chain", chain_text, folder, header, netlist)
+        nominal = nominal_header(Path(header).read_text())
+        if nominal is None:
+            chain = simulate("chain", chain_text, folder, header, netlist)
+        else:
+            chain = sample_chain(chain_text, nominal, folder, header, netlist)
         parameters = chain_parameters(chain)
         trips_text = with_parameters(inline(ROOT / "benches/threshold_trips.sp"), parameters)
         trips = simulate("trips", trips_text, folder, header, netlist)
