@@ -106,11 +106,23 @@ Hysteresis by a switched sink
    left only 0.1 to 0.3 mV of hysteresis. Replaced by current steering.
 
 Hysteresis by current steering
-   The steering pair gave 1.7 mV of hysteresis at tt on its own, but every
-   whole-chain transient stalled with "timestep too small" at the first
-   comparator edge, with steps of 5 us and 0.5 us, other integration
-   methods, tolerances and shunts. Without the steering pair the chain runs.
-   This first cut has no hysteresis, and the comparator is listed as open.
+   The first steering pair gave 1.7 mV of hysteresis at tt on its own, but
+   every whole-chain transient stalled with "timestep too small" at the
+   first comparator edge, with steps of 5 us and 0.5 us, other integration
+   methods, tolerances and shunts. Its loop was closed from the output, so
+   the output stage's gain sat inside it and the whole flip fell within one
+   time step. The step control never shrank ahead of a nanoampere edge, and
+   the device models retried from the failed iterate until a node read NaN.
+   The pair now steers Ih = It / 22 between x and y alone, so the escape at
+   a trip is set by their gate load against a few nanoamperes and spans
+   several steps, and the output carries 1 pF, which holds its edge to
+   about 5 us. The comparator bench reads 3.00, 2.40 and 2.85 mV of
+   hysteresis at tt, slow_cold and fast_hot, and the chain transients run
+   at 2 us steps.
+
+Hysteresis current ratio over the corners
+   Ih taken from devices 0.3 um wide drifted by 11 % against the tail over
+   the corners. It now comes from a stack of five 0.5 um devices.
 
 Device lengths beyond the model
    Load and hysteresis devices of L = 24 um and 50 um lay outside the kit's
@@ -132,8 +144,21 @@ Thick-oxide switch length
 
 Threshold bench by transient ramps
    A 49 ms transient of slow ramps took 7.6 minutes per run and stalled at
-   comparator edges. The bench now finds each trip by a DC sweep in steps of
-   1% of VTH.
+   comparator edges. The bench then found each trip by a DC sweep in steps
+   of 1% of VTH, until the comparators had hysteresis.
+
+Threshold bench at the hysteresis fold
+   With hysteresis, the DC sweeps stopped at the trips. At a fold the
+   solution must jump to the other branch, and Newton has no nearby
+   solution to start from, so at tt the upward sweep of RC = 0 failed and
+   that of RC = 1 fell back to a transient operating point. Each code now
+   has a 1 ms transient of its own, in which x ramps from 0.75 to 1.3 and
+   back in 450 us each way. One transient that stepped the code between
+   ramps stopped with a too small time step at the tap mux at slow_cold and
+   in a mismatch sample. The ramps read each trip late by the comparator's
+   regeneration near the fold. The rising and falling trips lie 10 to 16 mV
+   apart at tt against a DC hysteresis of 3 mV, and the rising trip at
+   RC = 0 reads 0.64 dB above VTH.
 
 4 Whole chain
 -------------
@@ -239,7 +264,16 @@ Operating point at slow_cold
    code, and node sets for Newton on stage 2 cured others, but not all.
    Every bench run now passes its log through tools/op_check.py, so a run
    whose operating point fell back gives no figure instead of a false one.
-   The rows concerned are listed as open.
+
+   Two changes then made every chain bench converge at slow_cold. The
+   follower gates start at VSS (node sets on micp and micn), because from
+   their default start the first iterations threw them far outside their
+   pseudo-resistors' femtoampere range. The last Newton solve after gmin
+   stepping, with the stepping conductance removed, needed more than the
+   default 100 iterations and converged within 300 (itl1). With stage 2's
+   own OTA, GC = 2 and GC = 7 of the gain bench fell back again at
+   slow_cold, and node sets near that OTA's slow_cold levels mended both
+   (gain_error 0.088 dB at slow_cold).
 
 Test capacitors with their bottom plates on the gates
    Turning Cinj and Cts round, so that no top-plate resistor sits on the
@@ -272,5 +306,25 @@ Planted fault with no figure at slow_cold
    The first planted drive fault (a copy sink of one unit) and the second
    (a replica of one finger) both move the in-place resistance far out of
    its row at tt and fast_hot, but at slow_cold the faulty chain's
-   operating point falls back, so signoff reads an error there, not a
-   caught fault. Open until the slow_cold operating point is robust.
+   operating point fell back, so signoff read an error there, not a caught
+   fault.
+
+Planted fault in a block no bench simulates
+   Once stage 1 was simulated from its extracted layout and stage 2 had a
+   drive of its own, the replica fault still patched design/resistor_drive.spice,
+   which no chain bench then simulated from the schematic, and the sign-off
+   reported that no row went from pass to fail. The patch now narrows the
+   replica of stage2_drive to one 10 um finger. On a patched copy the
+   follower bench reads 0.061, 0.087 and 0.046 TOhm at tt, slow_cold and
+   fast_hot against the 0.2 TOhm row.
+
+Mismatch samples from the nominal solution
+   The mismatch samples' chain operating points failed gmin and source
+   stepping from the bench's node sets, with the follower gate at NaN. From
+   the nominal chain's own solution a sample's operating point converges,
+   but the AC analysis that follows starts again from the node sets and fell
+   back, and GC = 15 started from the GC = 0 solution fell back as well. For
+   each sample tools/threshold.py now solves the nominal chain at each gain
+   code, then the sample's own operating point from it, and runs the chain
+   deck from the sample's own solution. Sample 1 at tt then gives 1.38 dB
+   of threshold error, with a PGA output offset of 4.46 mV.
