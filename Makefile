@@ -72,6 +72,7 @@ signoff: rtl build/layout/pga_stage1.gds
 	  name=$$(basename $$config .toml); \
 	  /usr/bin/time -f "%U %S" -o build/signoff-$$name.cpu $(SIGNOFF) run $$config 2>&1 | tee build/signoff-$$name.txt; \
 	  echo "make: $$config took $$(tail -n 1 build/signoff-$$name.cpu | awk '{printf "%.1f", ($$1 + $$2) / 60}') CPU minutes"; \
+	  $(PYTHON) tools/run_times.py build/signoff/$$name/spec --top 5 || echo "make: no bench run times for $$name"; \
 	  verdict=$$(tail -n 1 build/signoff-$$name.txt); \
 	  case "$$verdict" in \
 	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \

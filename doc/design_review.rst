@@ -163,11 +163,13 @@ Each was simulated where the part exists.
      - A dead or late comp_neg passes every bench, because every burst and
        tone is symmetric and comp_pos alone raises WUP.
      - minor
-     - Not fixed yet. The wake and function benches are to run bursts of
-       both polarities and report the longer delay, and the threshold bench
-       prints both comparators' trips.
-     - threshold bench (trip_neg_mv_rc0 to rc15); burst polarity is listed
-       in signoff/pending.
+     - The wake and function benches run a burst of each polarity, the
+       negative one starting on a falling half-period, and report the longer
+       delay. The threshold bench drives comp_neg from its own sources, so
+       both comparators trip at the same ramp, and prints the rising and
+       falling trips of each.
+     - wake_delay and function (delay_us_burst1 and delay_us_burst2 in the
+       post logs); threshold bench (trip_neg_mv_rc0 to rc15).
 
 3 Findings on the first cut and the revised plan
 ------------------------------------------------
@@ -192,9 +194,11 @@ the revised plan was built, and are kept here because they change the plan.
      - serious
      - Balanced gate-biased feedback pseudo-resistors of 1.2 to 2.1 TOhm at
        tt and slow_cold (finding 22), with stage 2 on a drive of its own at
-       0.6 to 0.9 TOhm over the corners, and no shunt in any bench. The chain operating point converges at
-       gmin = 1e-15 at tt and fast_hot. At slow_cold and in the mismatch
-       samples it still falls back in several benches, which is open.
+       0.6 to 0.9 TOhm over the corners, and no shunt in any bench. Every
+       chain bench's operating point converges at gmin = 1e-15 at every
+       corner, with node sets that start the follower gates at VSS and
+       stage 2's OTA near its levels. Each mismatch sample starts from the
+       nominal chain's solution at the same gain code.
      - follower bench (vg1p_mv to vg2n_mv, r1p_tohm to r2n_tohm), rows
        feedback_resistance_min and feedback_resistance_max, and
        threshold_mismatch.
@@ -202,9 +206,12 @@ the revised plan was built, and are kept here because they change the plan.
      - The comparators had no hysteresis, and whole-chain transients were
        held to 0.5 us steps.
      - serious
-     - Not fixed yet. Positive-feedback hysteresis of 2 to 4 mV with the
-       regenerative node's real capacitance is on a working branch.
-     - listed in signoff/pending (comparator_hysteresis).
+     - A cross-coupled pair steers It / 22 between the comparator's x and y
+       nodes, so the loop closes on their real gate load and the flip spans
+       several time steps. The output carries 1 pF. The chain transients
+       take 2 us steps.
+     - rows comparator_hysteresis (2.40 to 3.00 mV) and comparator_edges;
+       the threshold bench prints rising and falling trips at every code.
    * - 15
      - The first cut's chain transients cost 1.3 CPU minutes per simulated
        millisecond, and the bench table priced at that rate needs 356 to
@@ -230,7 +237,9 @@ the revised plan was built, and are kept here because they change the plan.
      - serious
      - Balanced pair whose current is set by the side whose source is the
        middle node, so it stays near its saturation current either way.
-     - thd at every corner.
+       Stage 2 also has an OTA of its own with a linear common-mode sense.
+     - thd at every corner (-61.9, -80.3 and -53.3 dBc at tt, slow_cold
+       and fast_hot in run E).
    * - 18
      - A single device or diode pair rectifies a large swing and shifts the
        virtual ground by tens to 159 mV, with recovery of 3 to 160 ms.
@@ -273,7 +282,8 @@ the revised plan was built, and are kept here because they change the plan.
        stacks' channel current stays well above their junction leakage at
        fast_hot (0.83 TOhm there, 16.9 TOhm with the shared drive).
      - rows feedback_resistance_min and feedback_resistance_max; planted
-       fault drive_sink_one_unit.
+       fault drive_replica_one_finger, which narrows stage 2's drive replica
+       to one finger.
    * - 23
      - The kit's cap_cmim has a 55 mOhm resistor in series with its top
        plate. On a node whose only DC path is a TOhm device, or fA of switch
