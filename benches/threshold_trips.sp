@@ -15,8 +15,9 @@ rising and falling trips of both window comparators at every threshold code, ref
 
 * ---------------------------------------------------------------- comparator side
 * The ladder, tap mux, comparators and decode logic, with the PGA outputs
-* replaced by sources at VCMREF +- x VTH(code)/2 behind 10 kOhm. comp_neg gets
-* its own pair of the opposite sign, so both comparators trip at x = +1.
+* replaced by sources at VCMREF +- x VTH(code)/2 behind 10 kOhm, with the
+* chain's wire loads. comp_neg gets its own pair of the opposite sign, so
+* both comparators trip at x = +1.
 * Each code has its own transient, in which x ramps from x_low to x_high and
 * back. The code is set between transients, because a code step inside one
 * stopped the run with a too small time step at the tap mux.
@@ -36,6 +37,12 @@ Rp_t       srcp_t  outp_t 10k
 Rnp_t      srcnp_t negp_t 10k
 Rnn_t      srcnn_t negn_t 10k
 Rn_t       srcn_t  outn_t 10k
+XCwp_t     outp_t  0      cparasitic c=20f
+XCwn_t     outn_t  0      cparasitic c=20f
+XCwnp_t    negp_t  0      cparasitic c=20f
+XCwnn_t    negn_t  0      cparasitic c=20f
+XCwtp_t    vthp_t  0      cparasitic c=10f
+XCwtn_t    vthn_t  0      cparasitic c=10f
 Xbias_t    vdd_t 0 vbp_t vbn_t bias
 Xladder_t  vref 0
 +          tp_0 tp_1 tp_2 tp_3 tp_4 tp_5 tp_6 tp_7 tp_8 tp_9 tp_10 tp_11 tp_12 tp_13 tp_14 tp_15
@@ -56,6 +63,11 @@ Xdecode_t  0 0 0 0 rc0_t rc1_t rc2_t rc3_t 0 0 0 0 0 0 0 0 pos_t neg_t
 +          tap_sel_b_0 tap_sel_b_1 tap_sel_b_2 tap_sel_b_3 tap_sel_b_4 tap_sel_b_5 tap_sel_b_6 tap_sel_b_7 tap_sel_b_8 tap_sel_b_9 tap_sel_b_10 tap_sel_b_11 tap_sel_b_12 tap_sel_b_13 tap_sel_b_14 tap_sel_b_15
 +          ms0_t ms1_t ms2_t ms3_t msb0_t msb1_t msb2_t msb3_t te_t teb_t wup_t vdd_t 0 decode
 
+* The self-biased reference starts near its levels. From zero the first
+* operating point at slow_cold failed gmin and source stepping.
+.nodeset v(vbp_t)={vdd - 0.43}
+.nodeset v(vbn_t)=0.27
+
 .csparam vref_v = {vref}
 .csparam vdd_v = {vdd}
 .csparam offset_0 = {offset_0}
@@ -70,7 +82,9 @@ set cmp_error_db = 0
 set hysteresis_max_mv = 0
 
 * ---------------------------------------------------------------- trips per code
-* The ramps take 450 us each way. The rising trip is the lowest x with the
+* The ramps take 450 us each way, at steps of at most 2 us as in the chain
+* benches, since at 5 us the falling edges of RC = 12 to 15 stopped with a
+* too small time step at slow_cold. The rising trip is the lowest x with the
 * output high on the way up, the falling trip the lowest x still high on the
 * way down, and a comparator that never rises reads x = 10.
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -86,7 +100,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter Vrc1_t dc = $&level1
   alter Vrc2_t dc = $&level2
   alter Vrc3_t dc = $&level3
-  tran 1u $&slot_s 0 5u
+  tran 1u $&slot_s 0 2u
 
   let half = vdd_v / 2
   let pos_high = v(pos_t) gt half

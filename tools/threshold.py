@@ -174,6 +174,25 @@ def sample_chain(chain_text, nominal, folder, header, netlist):
     return found
 
 
+def trips_start(trips_text, nominal, folder, header, netlist):
+    """The trips deck with node sets from its solution at RC = 0.
+
+    Every code's transient starts from an operating point that otherwise
+    needs gmin stepping, and in one mismatch sample it fell back. The levels
+    come from the corner's nominal models and replace the deck's own node
+    sets, so only the start is shared.
+    """
+    start_header = header
+    if nominal is not None:
+        start_header = folder / "header_nominal.spice"
+        start_header.write_text(nominal)
+    body = trips_text.split("\n.control", 1)[0]
+    levels = solved_levels("trips_start", body, folder, str(start_header), netlist)
+    start = folder / "trips_levels.spice"
+    start.write_text(levels)
+    return without_node_sets(trips_text).replace("\n.control", f"\n.include {start.name}\n.control", 1)
+
+
 def chain_parameters(chain):
     missing = [name for name in CHAIN_FIGURES if name not in chain]
     if missing:
@@ -202,7 +221,8 @@ def main():
             chain = sample_chain(chain_text, nominal, folder, header, netlist)
         parameters = chain_parameters(chain)
         trips_text = with_parameters(inline(ROOT / "benches/threshold_trips.sp"), parameters)
-        trips = simulate("trips", trips_text, folder, header, netlist)
+        trips = simulate("trips", trips_start(trips_text, nominal, folder, header, netlist),
+                         folder, header, netlist)
         if "error_db" not in trips:
             raise BenchError("trips deck gave no error_db")
     except BenchError as error:
