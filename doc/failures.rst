@@ -160,6 +160,15 @@ Threshold bench at the hysteresis fold
    apart at tt against a DC hysteresis of 3 mV, and the rising trip at
    RC = 0 reads 0.64 dB above VTH.
 
+Threshold bench steps and start at slow_cold
+   At steps of at most 5 us the falling edges of RC = 12 to 15 stopped with
+   a too small time step at slow_cold, and the deck now takes 2 us steps like
+   the chain benches. Its operating point at slow_cold failed gmin and
+   source stepping from zero, and in mismatch sample 9 the operating point
+   of RC = 7 fell back. The self-biased reference now starts near its
+   levels, and every code starts from the deck's own solution at RC = 0
+   with the corner's nominal models.
+
 4 Whole chain
 -------------
 
