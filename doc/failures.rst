@@ -337,3 +337,35 @@ Mismatch samples from the nominal solution
    code, then the sample's own operating point from it, and runs the chain
    deck from the sample's own solution. Sample 1 at tt then gives 1.38 dB
    of threshold error, with a PGA output offset of 4.46 mV.
+
+6 Reset block
+-------------
+
+The reset block and the decode change flag are on a working branch and not
+yet in the chain. Figures in this section come from `signoff sim` runs of
+that branch at tt.
+
+Handshake loop without a solution from zero
+   With the reset block in the chain, the loop from the decode latches
+   through the change flag, the reset timer and reload back to the latches
+   sent the chain's operating point to NaN. Node sets on the latch and
+   timer nodes now let it converge at every corner.
+
+Latched copies metastable at DC
+   With reload low the GC and TM copies are closed latches, so the DC
+   problem has a metastable solution besides the intended one. At tt gmin
+   stepping follows it, and a copy of GC[0] sits at 0.96 V with its latch
+   nodes at 0.61 and 0.58 V, because node sets are released before gmin
+   stepping. Initial conditions on the latch nodes hold them before a
+   transient only. This is open for the op, ac and noise benches, and
+   needs an idle state without a closed latch or a solve that keeps the
+   starting levels.
+
+Transient stopped at code edges
+   The reset bench's transient stops with a too small time step at GC and
+   TM edges and at the end of each restart stretch, at tt at 100.9 us and
+   300.8 us and at slow_cold at 301.5 us. Newton's iterates go to NaN in the
+   handshake loop, and the node named in the message changes from run to
+   run. A 10 fF load on any one of the loop's nodes moves the failure, and
+   buffering reload with wire loads on the loop did not cure it. The cause
+   is not found.
