@@ -369,3 +369,14 @@ Transient stopped at code edges
    run. A 10 fF load on any one of the loop's nodes moves the failure, and
    buffering reload with wire loads on the loop did not cure it. The cause
    is not found.
+
+Power-up with a 1 us ramp
+   On the branch at tt, the 1 us ramp released the stages 66.6 us after the
+   ramp, but WUP rose 7 us later and stayed high until 2.6 ms, so the chain
+   had not settled when the pulse ended. The 1 ms ramp stopped at 641.9 us,
+   at the code-edge fault above. The cause is not found.
+
+Early release at fast_hot
+   At fast_hot the headroom replica reports ready at VDD = 0.56 V and
+   releases the stages at 0.59 V on the 1 ms ramp, long before stage 1 has
+   its headroom at that corner. Not yet judged against the whole chain.
