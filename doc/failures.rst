@@ -378,5 +378,5 @@ Power-up with a 1 us ramp
 
 Early release at fast_hot
    At fast_hot the headroom replica reports ready at VDD = 0.56 V and
-   releases the stages at 0.59 V on the 1 ms ramp, long before stage 1 has
-   its headroom at that corner. Not yet judged against the whole chain.
+   releases the stages at 0.59 V on the 1 ms ramp. Whether stage 1 has its
+   headroom at that supply at fast_hot is not yet judged in the whole chain.
