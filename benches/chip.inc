@@ -81,20 +81,3 @@ Ratest atest 0  1meg
 .nodeset v(x1.xstage2.midn)={vg2_start}
 .nodeset v(x1.xstage2.lsp)={vg2_start}
 .nodeset v(x1.xstage2.lsn)={vg2_start}
-
-* Stage 2's OTA starts near its slow_cold levels. Without them some gain codes
-* at slow_cold failed gmin and source stepping.
-.nodeset v(x1.xstage2.xota.tail)={vdd - 0.28}
-.nodeset v(x1.xstage2.xota.ta)={vdd - 0.29}
-.nodeset v(x1.xstage2.xota.xp)=0.38
-.nodeset v(x1.xstage2.xota.xn)=0.38
-.nodeset v(x1.xstage2.xota.fp)=0.11
-.nodeset v(x1.xstage2.xota.fn)=0.11
-.nodeset v(x1.xstage2.xota.frep)=0.10
-.nodeset v(x1.xstage2.xota.rep)=0.28
-.nodeset v(x1.xstage2.xota.vcas)=0.42
-.nodeset v(x1.xstage2.xota.cmc)=0.31
-.nodeset v(x1.xstage2.xota.cmr)=0.30
-.nodeset v(x1.xstage2.xota.cms)={7*vref/18}
-.nodeset v(x1.xstage2.xota.sp)={7*vref/18}
-.nodeset v(x1.xstage2.xota.sn)={7*vref/18}

@@ -14,6 +14,25 @@ PGA gain from the follower outputs at 1 kHz for every gain code, and the -3 dB c
 
 .include benches/chip.inc
 
+* Stage 2's OTA starts near its slow_cold levels. Without them GC = 2 and 7
+* at slow_cold failed gmin and source stepping. They stay out of chip.inc,
+* because with them the follower bench of a chain with a faulty drive fell
+* back at slow_cold.
+.nodeset v(x1.xstage2.xota.tail)={vdd - 0.28}
+.nodeset v(x1.xstage2.xota.ta)={vdd - 0.29}
+.nodeset v(x1.xstage2.xota.xp)=0.38
+.nodeset v(x1.xstage2.xota.xn)=0.38
+.nodeset v(x1.xstage2.xota.fp)=0.11
+.nodeset v(x1.xstage2.xota.fn)=0.11
+.nodeset v(x1.xstage2.xota.frep)=0.10
+.nodeset v(x1.xstage2.xota.rep)=0.28
+.nodeset v(x1.xstage2.xota.vcas)=0.42
+.nodeset v(x1.xstage2.xota.cmc)=0.31
+.nodeset v(x1.xstage2.xota.cmr)=0.30
+.nodeset v(x1.xstage2.xota.cms)={7*vref/18}
+.nodeset v(x1.xstage2.xota.sp)={7*vref/18}
+.nodeset v(x1.xstage2.xota.sn)={7*vref/18}
+
 .control
 * ---------------------------------------------------------------- every code
 let error_db = 0
