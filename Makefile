@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR := /tmp
 
-.PHONY: all setup rtl gmid layout demo test unit signoff crossings clean
+.PHONY: all setup rtl gmid layout demo test unit signoff crossings overload clean
 
 all: rtl gmid build/layout/pga_stage1.gds
 
@@ -103,6 +103,24 @@ crossings: rtl build/layout/pga_stage1.gds
 	  done; \
 	done; \
 	cat build/crossings/summary.txt
+
+# ---------------------------------------------------------------- overload
+# A loud burst and then silence through the whole chain, one corner at a time.
+# Too long for the sign-off, so its own configuration lies outside signoff/.
+OVERLOAD         := signoff/overload/nutwake_overload.toml
+OVERLOAD_CORNERS := tt slow_cold fast_hot
+
+overload: rtl build/layout/pga_stage1.gds
+	@mkdir -p build/overload; \
+	: > build/overload/summary.txt; \
+	for corner in $(OVERLOAD_CORNERS); do \
+	  log=build/overload/$$corner.txt; \
+	  if $(SIGNOFF) sim $(OVERLOAD) overload --corner $$corner --samples 0 \
+	       --out build/signoff/overload.$$corner > $$log 2>&1; then result=ran; else result=failed; fi; \
+	  echo "== overload $$corner $$result" >> build/overload/summary.txt; \
+	  grep -E "^overload $$corner|run.*failed|exited|error|too small" $$log >> build/overload/summary.txt; \
+	done; \
+	cat build/overload/summary.txt
 
 clean:
 	rm -rf build

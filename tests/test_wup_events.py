@@ -88,6 +88,49 @@ class Assertions(unittest.TestCase):
         self.assertEqual(len(wup_events.assertions(times, values, 1.32, 0, 2e-3)), 0)
 
 
+class Release(unittest.TestCase):
+
+    def test_known_last_fall(self):
+        # the second pulse falls at 3.5 ms
+        code, out, _ = run(CASES / "wup_two_pulses.dat", "--vdd", 1.2, "--release-after", 3e-3)
+        self.assertEqual(code, 0)
+        self.assertIn("release_us = 500.000", out)
+
+    def test_edge_before_the_burst_end_reads_negative(self):
+        code, out, _ = run(CASES / "wup_two_pulses.dat", "--vdd", 1.2, "--release-after", 4e-3)
+        self.assertEqual(code, 0)
+        self.assertIn("release_us = -500.000", out)
+
+    def test_last_edge_is_the_latest_not_the_first(self):
+        times = [0, 1e-3, 2e-3, 3e-3, 4e-3, 5e-3]
+        values = [0, 1.2, 0, 1.2, 0, 0]
+        self.assertEqual(wup_events.last_edge(times, values, 1.2), (4e-3, False))
+        self.assertEqual(wup_events.last_edge(times[:4], values[:4], 1.2), (3e-3, True))
+
+    def test_asserted_from_the_start_then_released(self):
+        times = [0, 1e-3, 2e-3]
+        values = [1.2, 0.0, 0.0]
+        self.assertEqual(wup_events.last_edge(times, values, 1.2), (1e-3, False))
+
+    def test_hover_near_mid_rail_is_not_an_edge(self):
+        times = [0, 1e-3, 2e-3, 3e-3, 4e-3]
+        values = [1.2, 0.6, 0.7, 0.6, 0.0]
+        self.assertEqual(wup_events.last_edge(times, values, 1.2), (4e-3, False))
+
+    def test_stuck_wup_fails(self):
+        path = write("time v(wup)\n0 0\n1e-3 1.2\n2e-3 1.2\n")
+        code, out, err = run(path, "--vdd", 1.2, "--release-after", 0.5e-3)
+        self.assertEqual(code, 1)
+        self.assertNotIn("release_us", out)
+        self.assertIn("still asserted", err)
+
+    def test_no_edge_fails(self):
+        path = write("time v(wup)\n0 0\n1e-3 0\n2e-3 0\n")
+        code, out, _ = run(path, "--vdd", 1.2, "--release-after", 0.5e-3)
+        self.assertEqual(code, 1)
+        self.assertNotIn("release_us", out)
+
+
 class BadInput(unittest.TestCase):
 
     def test_missing_file_fails(self):

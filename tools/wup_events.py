@@ -77,6 +77,23 @@ def assertions(times, values, vdd, start, stop):
     return events
 
 
+def last_edge(times, values, vdd):
+    """Time of the last WUP edge in the record and whether WUP ends asserted.
+
+    The edges follow the same 60% and 40% levels as assertions, so a slow edge
+    that hovers near mid-rail is one edge.
+    """
+    high, low = 0.6 * vdd, 0.4 * vdd
+    state = values[0] > high
+    edge = None
+    for time, value in zip(times, values):
+        if not state and value > high:
+            state, edge = True, time
+        elif state and value < low:
+            state, edge = False, time
+    return edge, state
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("file", help="wrdata file with time and v(wup)")
@@ -89,6 +106,9 @@ def main(argv=None):
     parser.add_argument("--burst-to", type=float, action="append",
                         help="end of that burst's window for the wake delay, s")
     parser.add_argument("--delay-name", default="wake_us")
+    parser.add_argument("--release-after", type=float,
+                        help="end of a burst, s: prints the time from it to the last WUP edge")
+    parser.add_argument("--release-name", default="release_us")
     args = parser.parse_args(argv)
 
     try:
@@ -111,6 +131,14 @@ def main(argv=None):
                 for number, delay in enumerate(delays, start=1):
                     print(f"{args.delay_name}_burst{number} = {delay:.3f}")
             print(f"{args.delay_name} = {max(delays):.3f}")
+        if args.release_after is not None:
+            edge, asserted = last_edge(times, values, vdd)
+            if edge is None:
+                raise WaveformError("WUP has no edge in the record")
+            if asserted:
+                raise WaveformError(f"WUP is still asserted at {times[-1]:g} s, the end of the record")
+            # An edge before the burst's end reads negative.
+            print(f"{args.release_name} = {(edge - args.release_after) * 1e6:.3f}")
     except (WaveformError, KeyError, OSError, TypeError) as error:
         print(f"wup_events: {error}", file=sys.stderr)
         return 1
