@@ -86,7 +86,8 @@ test: unit signoff
 
 # ---------------------------------------------------------------- crossings
 # Each block's shortest bench at the supply and corner crossings, one run at a
-# time. A failed run is kept in the summary with its last lines.
+# time. A failed run is kept in the summary with its last lines. Every run has
+# its own folder, because signoff empties the folder of a run first.
 CROSSINGS        := signoff/crossings/nutwake_crossings.toml
 CROSSING_CORNERS := slow_cold_high fast_hot_low slow_cold_fast_passives fast_hot_slow_passives
 CROSSING_BENCHES := startup follower stage1 stability
@@ -97,7 +98,8 @@ crossings: rtl build/layout/pga_stage1.gds
 	for bench in $(CROSSING_BENCHES); do \
 	  for corner in $(CROSSING_CORNERS); do \
 	    log=build/crossings/$$bench.$$corner.txt; \
-	    if $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner > $$log 2>&1; then result=ran; else result=failed; fi; \
+	    if $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner --samples 0 \
+	         --out build/signoff/crossings.$$bench.$$corner > $$log 2>&1; then result=ran; else result=failed; fi; \
 	    echo "== $$bench $$corner $$result" >> build/crossings/summary.txt; \
 	    grep -E "^$$bench $$corner|run.*failed|exited|error" $$log >> build/crossings/summary.txt; \
 	  done; \

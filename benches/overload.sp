@@ -23,6 +23,12 @@ WUP release and PGA output offset after a loud 1 kHz burst, from the microphone
 .param tburst_end      = 4m
 .param tburst_negative = 1
 
+* Backward Euler, because at 2 us steps the second-order Gear method stops
+* with a too small time step at the comparator releases, where the clipped
+* PGA output crosses the window at about 25 mV/us. The two comparators alone,
+* on a like waveform, stop the same way and run through at 0.5 us or 5 us.
+.option maxord=1
+
 .csparam level_v     = {level_code}
 .csparam gcode_v     = {gcode}
 .csparam vref_v      = {vref}
@@ -43,7 +49,7 @@ echo "burst_gate_mv = $&amp_gate_mv"
 reset
 
 * ---------------------------------------------------------------- transient
-save v(wup) v(x1.outp) v(x1.outn) v(x1.s1p) v(x1.s1n) v(x1.xstage2.vgp) v(x1.xstage2.vgn)
+save v(wup) v(micp) v(micn) v(x1.outp) v(x1.outn) v(x1.s1p) v(x1.s1n) v(x1.xstage2.vgp) v(x1.xstage2.vgn)
 tran 2u 14m 0 2u
 set wr_singlescale
 set wr_vecnames
@@ -60,9 +66,11 @@ meas tran vg2_high max vg2_cm from=1m to=$&end_v
 * Each level is the mean over the 100 us before its time. The chain is
 * silent there, so the mean is its DC level.
 let s1_diff = v(x1.s1p) - v(x1.s1n)
+let gate_diff = v(micp) - v(micn)
 meas tran out_before avg out_diff from=0.8m to=0.9m
 meas tran s1_before avg s1_diff from=0.8m to=0.9m
 meas tran vg2_before avg vg2_cm from=0.8m to=0.9m
+meas tran gate_before avg gate_diff from=0.8m to=0.9m
 
 let offset_before_mv = 1000 * out_before
 echo "offset_before_mv = $&offset_before_mv"
@@ -77,12 +85,15 @@ foreach delay 500 1000 2000 5000 10000
   meas tran out_after avg out_diff from=$&start to=$&stop
   meas tran s1_after avg s1_diff from=$&start to=$&stop
   meas tran vg2_after avg vg2_cm from=$&start to=$&stop
+  meas tran gate_after avg gate_diff from=$&start to=$&stop
   let out_shift = 1000 * (out_after - out_before)
   let s1_shift = 1000 * (s1_after - s1_before)
   let vg2_shift = 1000 * (vg2_after - vg2_before)
+  let gate_shift = 1e6 * (gate_after - gate_before)
   echo "offset_shift_{$delay}us_mv = $&out_shift"
   echo "stage1_shift_{$delay}us_mv = $&s1_shift"
   echo "vg2_shift_{$delay}us_mv = $&vg2_shift"
+  echo "gate_shift_{$delay}us_uv = $&gate_shift"
 end
 .endc
 .end
