@@ -117,10 +117,12 @@ overload: rtl build/layout/pga_stage1.gds
 	: > build/overload/summary.txt; \
 	for corner in $(OVERLOAD_CORNERS); do \
 	  log=build/overload/$$corner.txt; \
+	  run=build/signoff/overload.$$corner/spec/overload/$$corner; \
 	  if $(SIGNOFF) sim $(OVERLOAD) overload --corner $$corner --samples 0 \
 	       --out build/signoff/overload.$$corner > $$log 2>&1; then result=ran; else result=failed; fi; \
 	  echo "== overload $$corner $$result" >> build/overload/summary.txt; \
-	  grep -E "^overload $$corner|run.*failed|exited|error|too small" $$log >> build/overload/summary.txt; \
+	  grep -E "run.*failed|exited|error|too small" $$log >> build/overload/summary.txt; \
+	  grep -hE "^[a-z0-9_]+_(mv|uv|us|wakes) = " $$run/run.log $$run/post.log >> build/overload/summary.txt; \
 	done; \
 	cat build/overload/summary.txt
 
