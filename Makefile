@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR := /tmp
 
-.PHONY: all setup rtl gmid layout demo test unit signoff crossings clean
+.PHONY: all setup rtl gmid layout demo test unit signoff crossings overload clean
 
 all: rtl gmid build/layout/pga_stage1.gds
 
@@ -87,7 +87,8 @@ test: unit signoff
 
 # ---------------------------------------------------------------- crossings
 # Each block's shortest bench at the supply and corner crossings, one run at a
-# time. A failed run is kept in the summary with its last lines.
+# time. A failed run is kept in the summary with its last lines. Every run has
+# its own folder, because signoff empties the folder of a run first.
 CROSSINGS        := signoff/crossings/nutwake_crossings.toml
 CROSSING_CORNERS := slow_cold_high fast_hot_low slow_cold_fast_passives fast_hot_slow_passives
 CROSSING_BENCHES := startup follower stage1 stability
@@ -98,12 +99,33 @@ crossings: rtl build/layout/pga_stage1.gds
 	for bench in $(CROSSING_BENCHES); do \
 	  for corner in $(CROSSING_CORNERS); do \
 	    log=build/crossings/$$bench.$$corner.txt; \
-	    if $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner > $$log 2>&1; then result=ran; else result=failed; fi; \
+	    if $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner --samples 0 \
+	         --out build/signoff/crossings.$$bench.$$corner > $$log 2>&1; then result=ran; else result=failed; fi; \
 	    echo "== $$bench $$corner $$result" >> build/crossings/summary.txt; \
 	    grep -E "^$$bench $$corner|run.*failed|exited|error" $$log >> build/crossings/summary.txt; \
 	  done; \
 	done; \
 	cat build/crossings/summary.txt
+
+# ---------------------------------------------------------------- overload
+# A loud burst and then silence through the whole chain, one corner at a time.
+# Too long for the sign-off, so its own configuration lies outside signoff/.
+OVERLOAD         := signoff/overload/nutwake_overload.toml
+OVERLOAD_CORNERS := tt slow_cold fast_hot
+
+overload: rtl build/layout/pga_stage1.gds
+	@mkdir -p build/overload; \
+	: > build/overload/summary.txt; \
+	for corner in $(OVERLOAD_CORNERS); do \
+	  log=build/overload/$$corner.txt; \
+	  run=build/signoff/overload.$$corner/spec/overload/$$corner; \
+	  if $(SIGNOFF) sim $(OVERLOAD) overload --corner $$corner --samples 0 \
+	       --out build/signoff/overload.$$corner > $$log 2>&1; then result=ran; else result=failed; fi; \
+	  echo "== overload $$corner $$result" >> build/overload/summary.txt; \
+	  grep -E "run.*failed|exited|error|too small" $$log >> build/overload/summary.txt; \
+	  grep -hE "^[a-z0-9_]+_(mv|uv|us|wakes) = " $$run/run.log $$run/post.log >> build/overload/summary.txt; \
+	done; \
+	cat build/overload/summary.txt
 
 clean:
 	rm -rf build
