@@ -244,10 +244,12 @@ the revised plan was built, and are kept here because they change the plan.
      - A single device or diode pair rectifies a large swing and shifts the
        virtual ground by tens to 159 mV, with recovery of 3 to 160 ms.
      - serious
-     - The balanced pair of finding 17. A DC sweep of one pair at 0.2 V
-       gave 45 fA on one side and 150 fA on the other at tt, so it still
-       rectifies a little where the shifter output nears VSS.
-     - the overload run, listed in signoff/pending (overload_run).
+     - The balanced pair of finding 17. Its middle node still follows the
+       lower end during a loud swing, so after a burst 20 dB above the
+       highest threshold the PGA output carries 4.2 to 13.8 mV against
+       3.0 mV of budget at RC = 0. Open.
+     - make overload (WUP released 3.0 to 6.6 us after the burst), listed
+       in signoff/pending (overload_run).
    * - 19
      - On a 1 ms ramp at slow_cold a timer started with the bias releases
        stage 1 at 0.92 to 0.97 V with its pair off.

@@ -338,6 +338,36 @@ Mismatch samples from the nominal solution
    deck from the sample's own solution. Sample 1 at tt then gives 1.38 dB
    of threshold error, with a PGA output offset of 4.46 mV.
 
+Rectification in the pseudo-resistors' middle nodes
+   In the overload run (20 dB above the highest threshold at GC = 15, read
+   at RC = 0) each balanced pseudo-resistor's middle node follows the lower
+   of its two ends during the swing. The middle nodes' common mode falls by
+   49 to 71 mV in stage 1 and 98 to 311 mV in stage 2, and the two sides of
+   stage 2 end up to 51 mV apart. While they relax over about 5 ms they
+   push unequal currents into the virtual grounds, so the PGA output carries
+   7.6, 13.8 and 4.2 mV 0.5 ms after the burst at tt, slow_cold and
+   fast_hot, against 3.0 mV of budget at RC = 0. The gates and the virtual
+   grounds' common mode stay clean. Open; one fix is to hold each middle
+   node near the mean of its two ends.
+
+Comparator release at second-order integration
+   In the overload run the chain transient stopped with a too small time
+   step at the first comparator release, where the clipped PGA output
+   crosses the window at about 25 mV/us. The two comparators alone on a like
+   waveform stop the same way, and run through with backward Euler, at
+   0.5 us or 5 us steps, or with one comparator. The overload run holds
+   integration to first order, and the circuit cause is open.
+
+Follower operating point at slow_cold with fast passives
+   In make crossings the follower bench at ss, 1.08 V, -40 C with bcs
+   passives failed gmin and source stepping and fell back, so the run gives
+   no figure. Open.
+
+Crossing logs overwritten
+   The first crossings target gave every run the same output folder, which
+   signoff empties before each run, so a failed run's log was lost. Each run
+   now has its own folder.
+
 6 Reset block
 -------------
 

@@ -25,54 +25,75 @@ through on-chip capacitors and buffers one internal node to ATEST.
 
 ## 1 Results
 
-The table below gives every row of the specification at the three corners.
-Every figure comes from run C, the `.ci/run` of a clean clone of commit
-ebf5f45, whose circuits are those of this revision (21.6 minutes of wall
-time). That run ended SIGNOFF FAIL, because the function rows at slow_cold
-and the planted pseudo-resistor fault were not yet on the pending list.
-Run D, the `.ci/run` of a clean clone of commit 1ddf742 with an empty HOME,
-which adds those rows and replaces the fault, ended SIGNOFF OPEN for
-nutwake and SIGNOFF PASS for pga_stage1 in 27.5 minutes of wall time and
-164 CPU minutes, with the same figures. The first
-PGA stage is extracted from its layout and every other block is schematic,
-with the kit's junction areas and estimated wire loads. No figure comes from
-the model, which is not built yet. "none" means that the run gave no figure,
-because its operating point fell back to a transient one (tools/op_check.py
-refuses such a run) or its transient stopped. Every row with a miss or a
-"none" is in signoff/pending with its reason.
+The table below gives every row of the specification at the three corners,
+from run E, `make signoff` on the working tree of commit f92e967 (SIGNOFF OPEN
+for nutwake, SIGNOFF PASS for pga_stage1, 37 minutes of wall time and 223 CPU
+minutes on eight cores). Later commits change the documents, move stage 2's
+OTA node sets from the shared fixture into the gain bench and add the
+overload run, which is outside the sign-off. The first PGA stage is extracted
+from its layout and every other block is schematic, with the kit's junction
+areas and estimated wire loads. No figure comes from the model, which is not
+built yet. "none" means that the run gave no figure, because its transient
+stopped. Every row with a miss or a "none" is in signoff/pending with its
+reason.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| gain_error (worst of 16 codes) | at most 0.5 dB | 0.052 dB | none | 0.128 dB |
-| gain_low_corner (GC = 15) | at most 20 Hz | 1.51 Hz | none | 2.29 Hz |
-| gain_high_corner (GC = 15) | at least 10 kHz | 50.1 kHz | none | 66.1 kHz |
-| thd (800 mVpp, GC = 15) | at most -40 dBc | -42.0 dBc | -33.9 dBc | -86.4 dBc |
-| noise (.noise estimate) | at most 25 uVrms | 18.9 uVrms | none | 21.8 uVrms |
-| threshold_error | at most 2 dB | none | none | 0.223 dB |
-| threshold_mismatch (20 samples at tt) | at most 2 dB | none in 19 of 20 samples | | |
-| wake_delay (lowest, highest threshold) | at most 500 us | 104.7, 94.3 us | none | 101.3, 94.1 us |
-| wake_false (lowest, highest threshold) | 0 edges | 0, 0 | none | 0, 0 |
-| test_mode | at most 1 dB | 0.109 dB | 0.175 dB | 0.490 dB |
+| gain_error (worst of 16 codes) | at most 0.5 dB | 0.137 dB | 0.088 dB | 0.292 dB |
+| gain_low_corner (GC = 15) | at most 20 Hz | 2.40 Hz | 1.45 Hz | 3.63 Hz |
+| gain_high_corner (GC = 15) | at least 10 kHz | 45.7 kHz | 34.7 kHz | 63.1 kHz |
+| thd (800 mVpp, GC = 15) | at most -40 dBc | -62.0 dBc | -80.3 dBc | -53.3 dBc |
+| noise (.noise estimate) | at most 25 uVrms | 18.9 uVrms | 17.3 uVrms | 21.8 uVrms |
+| threshold_error | at most 2 dB | 0.783 dB | 0.804 dB | 0.856 dB |
+| threshold_mismatch (20 samples at tt) | at most 2 dB | 0.775 to 1.380 dB | | |
+| wake_delay (lowest, highest threshold) | at most 500 us | 111.8, 95.3 us | 118.0, 98.7 us | 109.5, 93.8 us |
+| wake_false (lowest, highest threshold) | 0 edges | 0, 0 | 0, 0 | 0, 0 |
+| test_mode | at most 1 dB | 0.134 dB | 0.157 dB | 0.537 dB |
 | supply_current | at most 18 uA | 12.2 uA | | |
-| bias_corner | at most 1 Hz | 0.0046 Hz | below 0.001 Hz | 0.316 Hz |
-| function_typical, function_quiet_typical | 500 us, 0 edges | 97.4 us, 0 | | |
-| function, function_quiet | 500 us, 0 edges | 97.4 us, 0 | none | 95.6 us, 0 |
-| stability_stage1 | at least 45 deg | 74.3 deg | 75.7 deg | 73.1 deg |
-| stability_stage2 | at least 45 deg | 64.8 deg | 67.7 deg | 60.9 deg |
-| stability_cmfb | at least 45 deg | 58.6 deg | 62.6 deg | 55.6 deg |
+| bias_corner | at most 1 Hz | 0.0044 Hz | 0.0013 Hz | 0.331 Hz |
+| function_typical, function_quiet_typical | 500 us, 0 edges | 101.7 us, 0 | | |
+| function, function_quiet | 500 us, 0 edges | 101.7 us, 0 | 106.1 us, 0 | 99.9 us, 0 |
+| stability_stage1 | at least 45 deg | 74.5 deg | 75.9 deg | 73.5 deg |
+| stability_stage2 | at least 45 deg | 67.2 deg | 69.3 deg | 64.8 deg |
+| stability_cmfb | at least 45 deg | 50.2 deg | 54.6 deg | 47.3 deg |
 | stability_buffer | at least 45 deg | 63.2 deg | 64.3 deg | 61.1 deg |
 | bias_startup | at most 500 us | 18.0 us | 21.9 us | 14.1 us |
-| powerup_wake, powerup_quiet (own rows) | 500 us, 0 edges | 0.25 us, 1 | none | 0.25 us, 1 |
-| feedback_resistance_min, _max (own rows) | 0.2 to 10 TOhm | 1.24 to 1.32 TOhm | 1.78 to 2.13 TOhm | 2.12 to 16.9 TOhm |
+| powerup_wake, powerup_quiet (own rows) | 500 us, 0 edges | 1.0 us, 1 | none | 1.0 us, 1 |
+| feedback_resistance_min, _max (own rows) | 0.2 to 10 TOhm | 0.63 to 1.24 TOhm | 0.88 to 2.13 TOhm | 0.83 to 2.12 TOhm |
+| comparator_hysteresis (own row) | 2 to 4 mV | 3.00 mV | 2.40 mV | 2.85 mV |
+| comparator_edges (own row) | 1 edge | 1 | 1 | 1 |
 | model_gain, controller and flow rows | | not built | | |
 
-The stretch rows are printed and gate nothing. THD meets -50 dBc only at
-fast_hot, and the noise stays above 15 uVrms at every corner where it was
-measured. The drawn first stage has a configuration of its own,
-signoff/pga_stage1.toml, which ends SIGNOFF PASS in run C (DRC, LVS,
-extraction, the planted layout fault). Its gain against 26.02 dB misses by
-0.051, 0.037 and 0.114 dB extracted at tt, slow_cold and fast_hot, within
-0.2 dB.
+The stretch rows are printed and gate nothing. THD meets -50 dBc at every
+corner, and the noise stays above 15 uVrms at every corner. The power-up rows
+are missed because the reset block is not yet in the chain, so WUP rises once
+during the supply ramp. The threshold bench takes its trips on ramps of
+450 us, which read each trip late by the comparator's regeneration time, so
+the threshold figures include about 0.6 dB of that delay at RC = 0. The
+mismatch samples' PGA output offsets lie between -6.9 and +4.5 mV. The
+planted fault in stage 2's pseudo-resistor drive was caught at tt and
+fast_hot in run E and errored at slow_cold, and with the node sets moved it
+reads 0.087 TOhm at slow_cold in a `signoff sim` of the patched copy.
+
+The drawn first stage has a configuration of its own, signoff/pga_stage1.toml,
+which ends SIGNOFF PASS in run E (DRC, LVS, extraction, the planted layout
+fault). Its gain against 26.02 dB misses by 0.051, 0.037 and 0.114 dB
+extracted at tt, slow_cold and fast_hot, within 0.2 dB.
+
+Two longer runs are make targets outside the sign-off, and their results are
+recorded here. `make overload` applies a burst 20 dB above the highest
+threshold at GC = 15 for 3 ms and reads the chain at RC = 0 for 10 ms after
+it. WUP is released 4.6, 6.6 and 3.0 us after the burst at tt, slow_cold and
+fast_hot, with no later edge. The PGA output then carries 7.6, 13.8 and
+4.2 mV of offset 0.5 ms after the burst against a budget of 3.0 mV, because
+the pseudo-resistors' middle nodes rectify the swing, which is open. The run
+holds integration to first order. `make crossings` runs the startup,
+follower, stage1 and stability benches at slow_cold with 1.32 V, fast_hot
+with 1.08 V, and each transistor corner against the opposite passive corner.
+Fifteen of the sixteen runs meet their rows (lowest phase margin 48.0 deg,
+stage 1 gain within 0.106 dB, pseudo-resistors 0.74 to 4.75 TOhm). The
+follower bench at slow_cold with fast passives gives no figure, because its
+operating point falls back, which is open.
 
 The main function at tt is shown below: silence, then a burst 6 dB above
 the threshold at GC = RC = 8, with WUP rising within the first half period.
@@ -142,5 +163,7 @@ reference in design/resistor_bias.spice). It holds 1.2 to 2.1 TOhm at tt and
 slow_cold, so every virtual ground has a DC level set by the circuit, with
 gmin at 1e-15 and no shunt. Stage 2 has its own drive with half the replica
 width (0.6 to 0.9 TOhm), because at fast_hot the stacks' junction leakage
-otherwise matches their channel current. At slow_cold several chain
-operating points still fall back, which is listed as open.
+otherwise matches their channel current. Every chain operating point
+converges at every corner and in every mismatch sample, and
+tools/op_check.py refuses any run whose operating point fell back to a
+transient one.
