@@ -217,10 +217,12 @@ the revised plan was built, and are kept here because they change the plan.
        millisecond, and the bench table priced at that rate needs 356 to
        510 CPU minutes.
      - serious
-     - Partly fixed. The threshold bench solves the chain in one deck and
-       sweeps the comparators alone in another, and stops at the first
-       fallen-back operating point. A whole run took 21.6 minutes on eight
-       cores. The transients still take 0.5 us steps.
+     - Partly fixed. The chain transients take 2 us steps. The threshold
+       bench solves the chain once per gain code and ramps the comparators
+       alone in another deck. With all 20 mismatch samples solving, run E
+       took 37 minutes on eight cores and 223 CPU minutes, against 180, and
+       its longest runs were a mismatch sample (16.2 minutes) and the gain
+       bench at slow_cold (12.9 minutes), both on a loaded machine.
      - the CPU time that .ci/run prints; listed in signoff/pending (ci_time).
    * - 16
      - Shorting Cf2 puts stage 2's thick-oxide pair at VCMREF = 0.35 V,
