@@ -219,10 +219,10 @@ the revised plan was built, and are kept here because they change the plan.
      - serious
      - Partly fixed. The chain transients take 2 us steps. The threshold
        bench solves the chain once per gain code and ramps the comparators
-       alone in another deck. With all 20 mismatch samples solving, run E
-       took 37 minutes on eight cores and 223 CPU minutes, against 180, and
-       its longest runs were a mismatch sample (16.2 minutes) and the gain
-       bench at slow_cold (12.9 minutes), both on a loaded machine.
+       alone in another deck. With all 20 mismatch samples solving, run F
+       (the CI run of commit 264d783) took 26.3 minutes on eight cores and
+       194 CPU minutes, against 180. Its longest runs were a mismatch sample
+       (9.8 minutes) and the gain bench at slow_cold (9.5 minutes).
      - the CPU time that .ci/run prints; listed in signoff/pending (ci_time).
    * - 16
      - Shorting Cf2 puts stage 2's thick-oxide pair at VCMREF = 0.35 V,
@@ -241,7 +241,7 @@ the revised plan was built, and are kept here because they change the plan.
        middle node, so it stays near its saturation current either way.
        Stage 2 also has an OTA of its own with a linear common-mode sense.
      - thd at every corner (-61.9, -80.3 and -53.3 dBc at tt, slow_cold
-       and fast_hot in run E).
+       and fast_hot in run F, the CI run of commit 264d783).
    * - 18
      - A single device or diode pair rectifies a large swing and shifts the
        virtual ground by tens to 159 mV, with recovery of 3 to 160 ms.

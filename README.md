@@ -26,11 +26,10 @@ through on-chip capacitors and buffers one internal node to ATEST.
 ## 1 Results
 
 The table below gives every row of the specification at the three corners,
-from run E, `make signoff` on the working tree of commit f92e967 (SIGNOFF OPEN
-for nutwake, SIGNOFF PASS for pga_stage1, 37 minutes of wall time and 223 CPU
-minutes on eight cores). Later commits change the documents, move stage 2's
-OTA node sets from the shared fixture into the gain bench and add the
-overload run, which is outside the sign-off. The first PGA stage is extracted
+from run F, the `.ci/run` of a clean clone of commit 264d783 with an empty
+HOME. It ended SIGNOFF OPEN for nutwake and SIGNOFF PASS for pga_stage1, and
+took 26.3 minutes of wall time on eight cores, with 194 CPU minutes for the
+nutwake sign-off. The first PGA stage is extracted
 from its layout and every other block is schematic, with the kit's junction
 areas and estimated wire loads. No figure comes from the model, which is not
 built yet. "none" means that the run gave no figure, because its transient
@@ -45,7 +44,7 @@ reason.
 | thd (800 mVpp, GC = 15) | at most -40 dBc | -62.0 dBc | -80.3 dBc | -53.3 dBc |
 | noise (.noise estimate) | at most 25 uVrms | 18.9 uVrms | 17.3 uVrms | 21.8 uVrms |
 | threshold_error | at most 2 dB | 0.783 dB | 0.804 dB | 0.856 dB |
-| threshold_mismatch (20 samples at tt) | at most 2 dB | 0.775 to 1.380 dB | | |
+| threshold_mismatch (20 samples at tt) | at most 2 dB | 0.776 to 1.380 dB | | |
 | wake_delay (lowest, highest threshold) | at most 500 us | 111.8, 95.3 us | 118.0, 98.7 us | 109.5, 93.8 us |
 | wake_false (lowest, highest threshold) | 0 edges | 0, 0 | 0, 0 | 0, 0 |
 | test_mode | at most 1 dB | 0.134 dB | 0.157 dB | 0.537 dB |
@@ -58,7 +57,7 @@ reason.
 | stability_cmfb | at least 45 deg | 50.2 deg | 54.6 deg | 47.3 deg |
 | stability_buffer | at least 45 deg | 63.2 deg | 64.3 deg | 61.1 deg |
 | bias_startup | at most 500 us | 18.0 us | 21.9 us | 14.1 us |
-| powerup_wake, powerup_quiet (own rows) | 500 us, 0 edges | 1.0 us, 1 | none | 1.0 us, 1 |
+| powerup_wake, powerup_quiet (own rows) | 500 us, 0 edges | 1.6 us, 1 | none | 1.0 us, 1 |
 | feedback_resistance_min, _max (own rows) | 0.2 to 10 TOhm | 0.63 to 1.24 TOhm | 0.88 to 2.13 TOhm | 0.83 to 2.12 TOhm |
 | comparator_hysteresis (own row) | 2 to 4 mV | 3.00 mV | 2.40 mV | 2.85 mV |
 | comparator_edges (own row) | 1 edge | 1 | 1 | 1 |
@@ -70,13 +69,12 @@ are missed because the reset block is not yet in the chain, so WUP rises once
 during the supply ramp. The threshold bench takes its trips on ramps of
 450 us, which read each trip late by the comparator's regeneration time, so
 the threshold figures include about 0.6 dB of that delay at RC = 0. The
-mismatch samples' PGA output offsets lie between -6.9 and +4.5 mV. The
-planted fault in stage 2's pseudo-resistor drive was caught at tt and
-fast_hot in run E and errored at slow_cold, and with the node sets moved it
-reads 0.087 TOhm at slow_cold in a `signoff sim` of the patched copy.
+mismatch samples' PGA output offsets lie between -6.9 and +4.5 mV. Both
+planted faults are caught, the one in stage 2's pseudo-resistor drive at
+every corner.
 
 The drawn first stage has a configuration of its own, signoff/pga_stage1.toml,
-which ends SIGNOFF PASS in run E (DRC, LVS, extraction, the planted layout
+which ends SIGNOFF PASS in run F (DRC, LVS, extraction, the planted layout
 fault). Its gain against 26.02 dB misses by 0.051, 0.037 and 0.114 dB
 extracted at tt, slow_cold and fast_hot, within 0.2 dB.
 
