@@ -221,8 +221,10 @@ the revised plan was built, and are kept here because they change the plan.
        bench solves the chain once per gain code and ramps the comparators
        alone in another deck. With all 20 mismatch samples solving, run F
        (the CI run of commit 264d783) took 26.3 minutes on eight cores and
-       194 CPU minutes, against 180. Its longest runs were a mismatch sample
-       (9.8 minutes) and the gain bench at slow_cold (9.5 minutes).
+       194 CPU minutes beside another simulation, and run G of the same
+       circuits 23.0 minutes and 167 CPU minutes, against 180. The longest
+       single runs were a mismatch sample (9.6 to 9.8 minutes) and the gain
+       bench at slow_cold (7.4 to 9.5 minutes).
      - the CPU time that .ci/run prints; listed in signoff/pending (ci_time).
    * - 16
      - Shorting Cf2 puts stage 2's thick-oxide pair at VCMREF = 0.35 V,

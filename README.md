@@ -29,7 +29,9 @@ The table below gives every row of the specification at the three corners,
 from run F, the `.ci/run` of a clean clone of commit 264d783 with an empty
 HOME. It ended SIGNOFF OPEN for nutwake and SIGNOFF PASS for pga_stage1, and
 took 26.3 minutes of wall time on eight cores, with 194 CPU minutes for the
-nutwake sign-off. The first PGA stage is extracted
+nutwake sign-off while another simulation ran beside it. Run G, the same on
+commit 4d0288e, which changes only documents, gave the same figures in 23.0
+minutes and 167 CPU minutes. The first PGA stage is extracted
 from its layout and every other block is schematic, with the kit's junction
 areas and estimated wire loads. No figure comes from the model, which is not
 built yet. "none" means that the run gave no figure, because its transient
