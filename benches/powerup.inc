@@ -20,8 +20,9 @@
 
 * Backward Euler. With second-order Gear a Newton iterate at the release of
 * stage 1, while stage 2 is still in reset, put NaN on the follower gates and
-* every shorter step failed after it.
-.option maxord=1
+* every shorter step failed after it. At reltol = 1e-4 first-order steps stay
+* short, so the truncation tolerance is four times the default.
+.option maxord=1 trtol=30
 
 .csparam gcode_v = {gcode}
 .csparam rcode_v = {rcode}

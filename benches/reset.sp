@@ -1,4 +1,4 @@
-reset pulse: power-up release on 1 us and 1 ms supply ramps, pulse on a GC change, restart by a second change
+reset pulse: power-up release on a 1 us supply ramp, pulse on a GC change, restart by a second change
 
 * -----------------------------------------------------------------------------
 * reset.sp    power-up release and code-change pulses of the reset block
@@ -38,14 +38,12 @@ XMp_chip vdd vbp vdd vdd sg13_lv_pmos w=300u l=4u ng=150
 XMn_chip vss vbn vss vss sg13_lv_nmos w=50u  l=4u ng=50
 .ends fixture
 
-* ---------------------------------------------------------------- power-up copies
-* Each copy ramps its own VDD and VREF from 0 V at 10 us.
+* ---------------------------------------------------------------- power-up copy
+* VDD and VREF ramp from 0 V at 10 us. The 1 ms ramp runs in the whole chain
+* (powerup bench).
 Vdd_fast   vdd_fast   0 pwl(0 0 10u 0 11u {vdd})
 Vref_fast  vref_fast  0 pwl(0 0 10u 0 11u {vref})
-Vdd_slow   vdd_slow   0 pwl(0 0 10u 0 1.01m {vdd})
-Vref_slow  vref_slow  0 pwl(0 0 10u 0 1.01m {vref})
 Xfast      vdd_fast 0 vref_fast vdd_fast 0 0 0 0 0 rst1_fast rst_fast wup_fast fixture
-Xslow      vdd_slow 0 vref_slow vdd_slow 0 0 0 0 0 rst1_slow rst_slow wup_slow fixture
 
 * ---------------------------------------------------------------- code-change copy
 * Powered from the operating point with GC = 8 and a comparator held high, so
@@ -63,35 +61,19 @@ Xcode      vdd_code 0 vref_code gc0_code gc1_code 0 gc3_code tm_code vdd_code rs
 
 * Backward Euler. With second-order Gear the steps where a late code copy
 * or the timer crosses an inverter's threshold failed Newton down to the
-* least step, at slow_cold and at fast_hot.
-.option maxord=1
+* least step, at slow_cold and at fast_hot. The truncation tolerance is four
+* times the default, as in the power-up benches.
+.option maxord=1 trtol=30
 
 .control
-save v(rst_fast) v(rst_slow) v(rst_code) v(rst1_code) v(wup_code) v(vdd_slow) i(v.xcode.vsense)
-+    v(xslow.xreset.ready)
-tran 0.2u 2.6m 0 1u
+save v(rst_fast) v(rst_code) v(rst1_code) v(wup_code) i(v.xcode.vsense)
+tran 0.2u 1.5m 0 1u
 
 * ---------------------------------------------------------------- power-up release
 let half = vdd_v / 2
-* On the slow ramp the release can come before VDD reaches twice the final
-* half-supply level (at fast_hot the replica has headroom from about 0.7 V),
-* so the slow copy's edges are taken at half its own supply, from 200 us
-* on (0.23 V), below which every node of the copy sits near 0 V.
-let rst_over_slow   = v(rst_slow) - v(vdd_slow) / 2
-let ready_over_slow = v(xslow.xreset.ready) - v(vdd_slow) / 2
 meas tran fall_fast when v(rst_fast)=half fall=last
-meas tran fall_slow when rst_over_slow=0 fall=last td=200u
-meas tran ready_slow when ready_over_slow=0 rise=last td=200u
-meas tran vdd_release find v(vdd_slow) at=fall_slow
-meas tran vdd_ready find v(vdd_slow) at=ready_slow
 let release_fast_us = (fall_fast - 11u) * 1e6
-let release_slow_us = (fall_slow - 10u) * 1e6
 echo "release_fast_us = $&release_fast_us"
-echo "release_slow_us = $&release_slow_us"
-let release_supply = vdd_release / vdd_v
-echo "release_slow_vdd = $&vdd_release"
-echo "release_supply = $&release_supply"
-echo "ready_slow_vdd = $&vdd_ready"
 
 * ---------------------------------------------------------------- code-change pulses
 meas tran rise_gc  when v(rst_code)=half rise=1 td=99u
@@ -105,7 +87,7 @@ meas tran wup_held max v(wup_code) from=101u to=$&held_end
 * and after it, from 1 us past the release to just before the next change
 let after_start = fall_gc + 1u
 meas tran wup_after min v(wup_code) from=$&after_start to=290u
-meas tran supply_current avg i(v.xcode.vsense) from=700u to=1.2m
+meas tran supply_current avg i(v.xcode.vsense) from=700u to=1.4m
 let delay_ns         = (rise_gc - 100u) * 1e9
 let pulse_gc_us      = (fall_gc - 100u) * 1e6
 let pulse_restart_us = (fall_two - 340u) * 1e6

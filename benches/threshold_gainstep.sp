@@ -18,7 +18,7 @@ PGA output offset just after the reset pulse of a gain change from GC = 0 to GC 
 .param tstep = 10u
 
 * Backward Euler, as in the power-up benches, for the releases.
-.option maxord=1
+.option maxord=1 trtol=30
 
 .control
 save v(x1.outp) v(x1.outn) v(x1.rst2) v(vdd)

@@ -16,7 +16,7 @@ test-mode entry with TINJ 10 mV off its DC level and no tone, PGA output 4.1 ms 
 
 * Backward Euler, as in the power-up benches, for the releases. With no tone
 * the step may reach 10 us.
-.option maxord=1
+.option maxord=1 trtol=30
 
 .csparam vref_v = {vref}
 .csparam tread_s = {20u + 4.1m}

@@ -66,9 +66,8 @@ XMrp    vgp  rst  outn vss sg13_hv_nmos w=0.3u l=1u ng=1
 XMrn    vgn  rst  outp vss sg13_hv_nmos w=0.3u l=1u ng=1
 
 * Each pseudo-resistor's middle node joins its virtual ground, so the
-* resistor leaves reset with no current. Left alone after the supply ramp,
-* the middle nodes sat 0.4 V above both ends, 19 mV apart, and their currents
-* put 43 mV across the outputs within 8 us of the release.
+* resistor leaves reset with no current. Left alone, the middle nodes sat
+* 0.4 V above both ends and 19 mV apart after the supply ramp.
 XMrmp   midp rst  vgp  vss sg13_hv_nmos w=0.3u l=1u ng=1
 XMrmn   midn rst  vgn  vss sg13_hv_nmos w=0.3u l=1u ng=1
 

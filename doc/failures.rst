@@ -350,6 +350,19 @@ Rectification in the pseudo-resistors' middle nodes
    grounds' common mode stay clean. Open; one fix is to hold each middle
    node near the mean of its two ends.
 
+Middle nodes coupled against the overload offset
+   As an attempt on the overload offset, a 378 fF metal capacitor between
+   stage 1's two middle nodes (400 fF in stage 2) made both nodes fall and
+   recover together during the burst, so their 25 mV of mismatch in stage 2
+   fell to 2.5 mV. The PGA output 0.5 ms after the burst still read 8.5 mV
+   at tt and 12.1 mV at slow_cold, because most of it is an offset of
+   stage 1 (0.45 mV at its output) that builds during the burst and decays
+   over about 5 ms, and that is not from the middle nodes. The capacitor
+   also lowered the low corner to 0.79 Hz at tt, and the change is kept on
+   its branch. Holding each middle node at the mean of its two ends was
+   rejected, because the node's own level, the soft minimum of the ends,
+   is what keeps the pair's current odd and bounded.
+
 Comparator release at second-order integration
    In the overload run the chain transient stopped with a too small time
    step at the first comparator release, where the clipped PGA output
@@ -371,42 +384,62 @@ Crossing logs overwritten
 6 Reset block
 -------------
 
-The reset block and the decode change flag are on a working branch and not
-yet in the chain. Figures in this section come from `signoff sim` runs of
-that branch at tt.
-
-Handshake loop without a solution from zero
-   With the reset block in the chain, the loop from the decode latches
-   through the change flag, the reset timer and reload back to the latches
-   sent the chain's operating point to NaN. Node sets on the latch and
-   timer nodes now let it converge at every corner.
+The first reset block kept latched copies of GC and TM, taken at the end of
+each pulse, on a working branch. Figures of this section come from
+`signoff sim` runs at the corner named.
 
 Latched copies metastable at DC
-   With reload low the GC and TM copies are closed latches, so the DC
-   problem has a metastable solution besides the intended one. At tt gmin
-   stepping follows it, and a copy of GC[0] sits at 0.96 V with its latch
-   nodes at 0.61 and 0.58 V, because node sets are released before gmin
-   stepping. Initial conditions on the latch nodes hold them before a
-   transient only. This is open for the op, ac and noise benches, and
-   needs an idle state without a closed latch or a solve that keeps the
-   starting levels.
+   With reload low the copies were closed latches, so the DC problem had a
+   metastable solution besides the intended one, and at tt gmin stepping
+   left a copy of GC[0] at 0.96 V. The loop from the latches through the
+   change flag, the timer and reload also sent the operating point to NaN
+   without node sets. The copies are now late copies: each code bit passes
+   a current-starved inverter into 100 fF, and the decode logic flags a
+   change while a bit and its late copy differ. The block has one DC state
+   and needs no node sets.
 
-Transient stopped at code edges
-   The reset bench's transient stops with a too small time step at GC and
-   TM edges and at the end of each restart stretch, at tt at 100.9 us and
-   300.8 us and at slow_cold at 301.5 us. Newton's iterates go to NaN in the
-   handshake loop, and the node named in the message changes from run to
-   run. A 10 fF load on any one of the loop's nodes moves the failure, and
-   buffering reload with wire loads on the loop did not cure it. The cause
-   is not found.
+Late copy edges stopped the solver
+   A stdcell inverter on the late copy's slow ramp gave a 50 ns edge into
+   two decode gates at once, and the transient stopped with a too small
+   time step at tt at 300.9 us. With two more inverters it still stopped at
+   slow_cold at 101.4 us, where the ramp crossed the first stdcell
+   inverter's threshold. The first stage is now a long-device inverter.
 
-Power-up with a 1 us ramp
-   On the branch at tt, the 1 us ramp released the stages 66.6 us after the
-   ramp, but WUP rose 7 us later and stayed high until 2.6 ms, so the chain
-   had not settled when the pulse ended. The 1 ms ramp stopped at 641.9 us,
-   at the code-edge fault above. The cause is not found.
+Timer pull-up stopped the chain at the release
+   A weak pull-up, gated by rst, snapped the timer to VDD once the pulse
+   ended. In the whole chain on a 1 ms ramp this positive feedback stopped
+   the transient at the release (641.8 us at tt), and the run passed with
+   the pull-up removed. The timer's own source holds it at VDD between
+   pulses.
 
-Early release at fast_hot
-   At fast_hot the headroom replica reports ready at VDD = 0.56 V and
-   releases the stages at 0.59 V on the 1 ms ramp. Whether stage 1 has its
-   headroom at that supply at fast_hot is not yet judged in the whole chain.
+Gear at the release of stage 1
+   With stage 1 released ahead of stage 2, second-order Gear put NaN on the
+   follower gates at the step of stage 1's release (630.5 us at tt on the
+   1 ms ramp), and every shorter step failed after it. Trapezoidal
+   integration, more Newton iterations, a 0.5 us step limit, other pivot
+   thresholds, a slower rst1 edge and ideal test-path capacitors all
+   failed the same way. Backward Euler runs through, so the power-up,
+   gain-step, test-mode and reset benches hold integration to first order,
+   as the overload run does. The cause inside the solver is not found.
+
+Offset left by the release of stage 1
+   On the 1 ms ramp at tt the stage 1 outputs stepped 43 mV apart within
+   8 us of the release, which stage 2 raised to 340 mV at GC = 8, and WUP
+   stayed high. The schematic stage gave 0.4 mV. In the extracted stage the
+   rst track ran beside the long vgn track, so rst coupled 11.7 fF into vgn
+   and 2.5 fF into vgp. The reset switches now sit together at one end of
+   their row, which leaves 3.43 and 3.09 fF. The residue is still 2 to 3 mV
+   at stage 1's output, so stage 1 is released 17 to 22 us before stage 2,
+   and Cin2 stores its step while stage 2 is still in reset. The switches
+   that join each pseudo-resistor's middle node to its virtual ground were
+   added first and changed the step by 2 mV only.
+
+Early power-up release at fast_hot
+   At fast_hot the headroom replica reports ready at VDD = 0.56 V and the
+   first pulse released the stages at 0.59 V on the 1 ms ramp. The supply
+   then rose by 0.73 V, and every node that it dragged coupled charge into
+   the virtual grounds through the extracted stage's unequal capacitances,
+   so stage 1's outputs drifted 16 mV apart. WUP rose 19 us after the burst
+   began, with 174 mV of offset at the PGA output. The first pulse now
+   waits about 1 ms more after the replica reports ready, and the release
+   comes at 0.87 of the final supply at fast_hot.
