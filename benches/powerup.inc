@@ -21,8 +21,9 @@
 * Backward Euler. With second-order Gear a Newton iterate at the release of
 * stage 1, while stage 2 is still in reset, put NaN on the follower gates and
 * every shorter step failed after it. At reltol = 1e-4 first-order steps stay
-* short, so the truncation tolerance is four times the default.
-.option maxord=1 trtol=30
+* so short that the 1 ms ramp ran over 20 minutes at slow_cold, so these
+* runs keep the simulator's default reltol of 1e-3.
+.option maxord=1 reltol=1e-3
 
 .csparam gcode_v = {gcode}
 .csparam rcode_v = {rcode}

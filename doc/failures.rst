@@ -421,6 +421,14 @@ Gear at the release of stage 1
    failed the same way. Backward Euler runs through, so the power-up,
    gain-step, test-mode and reset benches hold integration to first order,
    as the overload run does. The cause inside the solver is not found.
+   At reltol = 1e-4 first-order steps stay short, and the 1 us ramp at tt
+   had run over 10 minutes without an end. With the truncation tolerance at
+   30 (7 by default) it took 2.5 minutes, but the 1 ms ramp then stopped
+   with a too small time step at 380 us at slow_cold, and at 15 it ran over
+   20 minutes at slow_cold. The power-up benches therefore keep the
+   simulator's default reltol of 1e-3 (96 s for the 1 ms ramp at
+   slow_cold), and the gain-step, test-mode and reset benches run at
+   reltol = 1e-4 with the truncation tolerance at 30.
 
 Offset left by the release of stage 1
    On the 1 ms ramp at tt the stage 1 outputs stepped 43 mV apart within
