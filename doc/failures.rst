@@ -347,8 +347,7 @@ Rectification in the pseudo-resistors' middle nodes
    push unequal currents into the virtual grounds, so the PGA output carries
    7.6, 13.8 and 4.2 mV 0.5 ms after the burst at tt, slow_cold and
    fast_hot, against 3.0 mV of budget at RC = 0. The gates and the virtual
-   grounds' common mode stay clean. Open; one fix is to hold each middle
-   node near the mean of its two ends.
+   grounds' common mode stay clean. Open.
 
 Middle nodes coupled against the overload offset
    As an attempt on the overload offset, a 378 fF metal capacitor between
@@ -358,10 +357,10 @@ Middle nodes coupled against the overload offset
    at tt and 12.1 mV at slow_cold, because most of it is an offset of
    stage 1 (0.45 mV at its output) that builds during the burst and decays
    over about 5 ms, and that is not from the middle nodes. The capacitor
-   also lowered the low corner to 0.79 Hz at tt, and the change is kept on
-   its branch. Holding each middle node at the mean of its two ends was
-   rejected, because the node's own level, the soft minimum of the ends,
-   is what keeps the pair's current odd and bounded.
+   also lowered the low corner to 0.79 Hz at tt, and the change is kept
+   on branch helper/overload2. Holding each middle node at the mean of its
+   two ends was rejected, because the node's own level, the soft minimum
+   of the ends, is what keeps the pair's current odd and bounded.
 
 Comparator release at second-order integration
    In the overload run the chain transient stopped with a too small time
@@ -384,9 +383,10 @@ Crossing logs overwritten
 6 Reset block
 -------------
 
-The first reset block kept latched copies of GC and TM, taken at the end of
-each pulse, on a working branch. Figures of this section come from
-`signoff sim` runs at the corner named.
+The reset block is built on branch reset-chain and is not in main's chain.
+Its first cut kept latched copies of GC and TM, taken at the end of each
+pulse. Figures of this section come from `signoff sim` runs of that branch
+at the corner named, unless run H is named.
 
 Latched copies metastable at DC
    With reload low the copies were closed latches, so the DC problem had a
@@ -451,3 +451,21 @@ Early power-up release at fast_hot
    began, with 174 mV of offset at the PGA output. The first pulse now
    waits about 1 ms more after the replica reports ready, and the release
    comes at 0.87 of the final supply at fast_hot.
+
+Operating points lost at the corners with the reset block (run H)
+   Run H, the `.ci/run` of a clean clone of the branch at df04f56 with an
+   empty HOME, ended SIGNOFF FAIL after 52.8 minutes and 306.6 CPU minutes.
+   The whole-chain operating point fell back to a transient one in the gain
+   bench at slow_cold and fast_hot, thd and function at fast_hot, and
+   stability at slow_cold, and in the follower bench at fast_hot inside the
+   planted-fault copy, so that fault was not judged. Every one of these
+   passed at tt, and the corners had not been run on the branch before CI.
+   The wake run at slow_cold at the highest threshold stopped at 1.42 ms
+   with NaN on the follower gates, and the reset bench at slow_cold stopped
+   at 341.9 us once its truncation tolerance was raised. Met in the same
+   run: powerup_wake and powerup_quiet at every corner (95.9 to 105.8 us,
+   no edge), the gain-step rows (0.815, 0.820 and 0.909 dB at tt,
+   slow_cold and fast_hot, 0.781 to 1.588 dB over the 20 samples), the
+   test-mode entry row (0.011 to 0.025 of VTH) and threshold_mismatch
+   (0.797 to 1.742 dB). The branch was therefore not merged, and main keeps
+   the chain of run G.
