@@ -3,7 +3,8 @@
 * -----------------------------------------------------------------------------
 * The including deck sets gcode, rcode, tmode, asel, amp, tburst and tinj_amp,
 * and may set supply_ramp = 1 after this file for a ramp of tramp from 0 V,
-* and tburst_end and tburst_negative for bursts of both polarities.
+* tburst_end and tburst_negative for bursts of both polarities, and tstep
+* with gcode_step or tmode_step for a code step.
 
 .include design/nutwake.spice
 
@@ -30,19 +31,32 @@ Cmicn  src_nn micn 0.8p
 Cpp    micp  0    0.2p
 Cpn    micn  0    0.2p
 
-* codes
-Vgc0   gc_0  0  {vdd*(gcode - 2*floor(gcode/2))}
-Vgc1   gc_1  0  {vdd*(floor(gcode/2) - 2*floor(gcode/4))}
-Vgc2   gc_2  0  {vdd*(floor(gcode/4) - 2*floor(gcode/8))}
-Vgc3   gc_3  0  {vdd*floor(gcode/8)}
-Vrc0   rc_0  0  {vdd*(rcode - 2*floor(rcode/2))}
-Vrc1   rc_1  0  {vdd*(floor(rcode/2) - 2*floor(rcode/4))}
-Vrc2   rc_2  0  {vdd*(floor(rcode/4) - 2*floor(rcode/8))}
-Vrc3   rc_3  0  {vdd*floor(rcode/8)}
+* codes, which follow the supply ramp
+* GC and TM step to gcode_step and tmode_step at tstep, by a second source in
+* series with each pin.
+.func bit(code, k) {floor(code/2^k) - 2*floor(code/2^(k+1))}
+.param tstep = 1
+.param gcode_step = {gcode}
+.param tmode_step = {tmode}
+Vgc0   gc_0b 0  pwl(0 {vdd*bit(gcode,0)*(1 - supply_ramp)} {tramp} {vdd*bit(gcode,0)})
+Vgc1   gc_1b 0  pwl(0 {vdd*bit(gcode,1)*(1 - supply_ramp)} {tramp} {vdd*bit(gcode,1)})
+Vgc2   gc_2b 0  pwl(0 {vdd*bit(gcode,2)*(1 - supply_ramp)} {tramp} {vdd*bit(gcode,2)})
+Vgc3   gc_3b 0  pwl(0 {vdd*bit(gcode,3)*(1 - supply_ramp)} {tramp} {vdd*bit(gcode,3)})
+Vgc0s  gc_0  gc_0b pwl(0 0 {tstep} 0 {tstep + 5n} {vdd*(bit(gcode_step,0) - bit(gcode,0))})
+Vgc1s  gc_1  gc_1b pwl(0 0 {tstep} 0 {tstep + 5n} {vdd*(bit(gcode_step,1) - bit(gcode,1))})
+Vgc2s  gc_2  gc_2b pwl(0 0 {tstep} 0 {tstep + 5n} {vdd*(bit(gcode_step,2) - bit(gcode,2))})
+Vgc3s  gc_3  gc_3b pwl(0 0 {tstep} 0 {tstep + 5n} {vdd*(bit(gcode_step,3) - bit(gcode,3))})
+Vrc0   rc_0  0  pwl(0 {vdd*bit(rcode,0)*(1 - supply_ramp)} {tramp} {vdd*bit(rcode,0)})
+Vrc1   rc_1  0  pwl(0 {vdd*bit(rcode,1)*(1 - supply_ramp)} {tramp} {vdd*bit(rcode,1)})
+Vrc2   rc_2  0  pwl(0 {vdd*bit(rcode,2)*(1 - supply_ramp)} {tramp} {vdd*bit(rcode,2)})
+Vrc3   rc_3  0  pwl(0 {vdd*bit(rcode,3)*(1 - supply_ramp)} {tramp} {vdd*bit(rcode,3)})
 
-* test pins, tester tone on TINJ at 0.3 V
-Vtm    tm    0  {vdd*tmode}
-Vtinj  tinj  0  dc 0.3 sin(0.3 {tinj_amp} 1k 0 0)
+* test pins, tester tone on TINJ centred on VSS plus tinj_offset, from 50 Ohm
+.param tinj_offset = 0
+Vtm    tm_b  0  pwl(0 {vdd*tmode*(1 - supply_ramp)} {tramp} {vdd*tmode})
+Vtms   tm    tm_b pwl(0 0 {tstep} 0 {tstep + 5n} {vdd*(tmode_step - tmode)})
+Vtinj  tinj_s 0 dc {tinj_offset} sin({tinj_offset} {tinj_amp} 1k 0 0)
+Rtinj  tinj_s tinj 50
 Vas0   asel_0 0 {vdd*(asel - 2*floor(asel/2))}
 Vas1   asel_1 0 {vdd*floor(asel/2)}
 Vclk   clk   0  0
@@ -62,6 +76,10 @@ Ratest atest 0  1meg
 * stepping, with the stepping conductance removed, did not converge within 100
 * iterations and did within 300.
 .option gmin=1e-15 itl1=300
+* A transient step where a logic input crosses its threshold can need more
+* than the default 10 Newton iterations. The step was cut instead, down to
+* the minimum, so the limit is raised.
+.option itl4=100
 
 * Starting levels for Newton only, released before the operating point is
 * solved. From zero, the first iterations throw the follower gates far off

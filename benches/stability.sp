@@ -69,7 +69,7 @@ Xdecode    gc_0 gc_1 gc_2 gc_3 rc_0 rc_1 rc_2 rc_3
 +          tap_sel_b_0 tap_sel_b_1 tap_sel_b_2 tap_sel_b_3 tap_sel_b_4 tap_sel_b_5 tap_sel_b_6 tap_sel_b_7 tap_sel_b_8 tap_sel_b_9 tap_sel_b_10 tap_sel_b_11 tap_sel_b_12 tap_sel_b_13 tap_sel_b_14 tap_sel_b_15
 +          mux_sel_0 mux_sel_1 mux_sel_2 mux_sel_3
 +          mux_sel_b_0 mux_sel_b_1 mux_sel_b_2 mux_sel_b_3
-+          test_en test_en_b wup vdd 0 decode
++          test_en test_en_b wup 0 gc_0 gc_1 gc_2 gc_3 tm change vdd 0 decode
 
 * ---------------------------------------------------------------- loads
 * wire loads as in the top level, plus the test mux inputs on each output

@@ -9,6 +9,7 @@ rising and falling trips of both window comparators at every threshold code, ref
 .param offset_15 = 0
 .param gain_0    = 100
 .param gain_15   = 398.1
+.param offset_step = 0
 .param slot   = 1m
 .param x_low  = 0.75
 .param x_high = 1.3
@@ -61,7 +62,8 @@ Xdecode_t  0 0 0 0 rc0_t rc1_t rc2_t rc3_t 0 0 0 0 0 0 0 0 pos_t neg_t
 +          enb_t_0 enb_t_1 enb_t_2 enb_t_3 enb_t_4 enb_t_5 enb_t_6 enb_t_7 enb_t_8 enb_t_9 enb_t_10 enb_t_11 enb_t_12 enb_t_13 enb_t_14
 +          tap_sel_0 tap_sel_1 tap_sel_2 tap_sel_3 tap_sel_4 tap_sel_5 tap_sel_6 tap_sel_7 tap_sel_8 tap_sel_9 tap_sel_10 tap_sel_11 tap_sel_12 tap_sel_13 tap_sel_14 tap_sel_15
 +          tap_sel_b_0 tap_sel_b_1 tap_sel_b_2 tap_sel_b_3 tap_sel_b_4 tap_sel_b_5 tap_sel_b_6 tap_sel_b_7 tap_sel_b_8 tap_sel_b_9 tap_sel_b_10 tap_sel_b_11 tap_sel_b_12 tap_sel_b_13 tap_sel_b_14 tap_sel_b_15
-+          ms0_t ms1_t ms2_t ms3_t msb0_t msb1_t msb2_t msb3_t te_t teb_t wup_t vdd_t 0 decode
++          ms0_t ms1_t ms2_t ms3_t msb0_t msb1_t msb2_t msb3_t te_t teb_t wup_t
++          0 0 0 0 0 0 change_t vdd_t 0 decode
 
 * The self-biased reference starts near its levels. From zero the first
 * operating point at slow_cold failed gmin and source stepping.
@@ -74,10 +76,12 @@ Xdecode_t  0 0 0 0 rc0_t rc1_t rc2_t rc3_t 0 0 0 0 0 0 0 0 pos_t neg_t
 .csparam offset_15 = {offset_15}
 .csparam gain_0 = {gain_0}
 .csparam gain_15 = {gain_15}
+.csparam offset_step = {offset_step}
 .csparam slot_s = {slot}
 
 .control
 set error_db = 0
+set gainstep_error_db = 0
 set cmp_error_db = 0
 set hysteresis_max_mv = 0
 
@@ -145,10 +149,17 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   if e_15 > $error_db
     set error_db = $&e_15
   end
+
+* GC = 15 with the output offset left by a gain step's reset pulse
+  let e_step = max(abs(db((trip - (offset_step)) / gain_15 / (vth / 10^(52/20)))), abs(db((-trip_neg + (offset_step)) / gain_15 / (vth / 10^(52/20)))))
+  if e_step > $gainstep_error_db
+    set gainstep_error_db = $&e_step
+  end
 end
 
 echo "hysteresis_max_mv = $hysteresis_max_mv"
 echo "cmp_error_db = $cmp_error_db"
 echo "error_db = $error_db"
+echo "gainstep_error_db = $gainstep_error_db"
 .endc
 .end

@@ -8,11 +8,13 @@
 * ---------------------------------------------------------------- bias
 Xbias      vdd vss vbp vbn bias
 Xrbias     vdd vss vbp vbpr vbnr resistor_bias
+Xreset     vdd vss vbp vbn vcm1 gc_0 gc_1 gc_2 gc_3 tm change
++          gc_late_0 gc_late_1 gc_late_2 gc_late_3 tm_late rst1 rst2 reset
 
 * ---------------------------------------------------------------- signal path
 Xfollower  vdd vss micp micn folp foln vbp follower
-Xstage1    vdd vss folp foln s1p s1n vcm1 vbp vbn vbpr vbnr rst pga_stage1
-Xstage2    vdd vss s1p s1n outp outn vcmref vbp vbn vbpr vbnr rst
+Xstage1    vdd vss folp foln s1p s1n vcm1 vbp vbn vbpr vbnr rst1 pga_stage1
+Xstage2    vdd vss s1p s1n outp outn vcmref vbp vbn vbpr vbnr rst2
 +          gain_en_0 gain_en_1 gain_en_2 gain_en_3 gain_en_4 gain_en_5 gain_en_6 gain_en_7 gain_en_8 gain_en_9 gain_en_10 gain_en_11 gain_en_12 gain_en_13 gain_en_14
 +          gain_en_b_0 gain_en_b_1 gain_en_b_2 gain_en_b_3 gain_en_b_4 gain_en_b_5 gain_en_b_6 gain_en_b_7 gain_en_b_8 gain_en_b_9 gain_en_b_10 gain_en_b_11 gain_en_b_12 gain_en_b_13 gain_en_b_14
 +          pga_stage2
@@ -34,7 +36,7 @@ Xcomp_pos  vdd vss outp vthp vthn outn cmp_pos vbp vbn comparator
 Xcomp_neg  vdd vss outn vthp vthn outp cmp_neg vbp vbn comparator
 
 * ---------------------------------------------------------------- test path
-Xtest      vdd vss test_en test_en_b tinj micp micn outp outn s1p vthp
+Xtest      vdd vss test_en test_en_b tm_late tinj micp micn outp outn s1p vthp
 +          mux_sel_0 mux_sel_1 mux_sel_2 mux_sel_3
 +          mux_sel_b_0 mux_sel_b_1 mux_sel_b_2 mux_sel_b_3
 +          amux test_path
@@ -49,7 +51,8 @@ Xdecode    gc_0 gc_1 gc_2 gc_3 rc_0 rc_1 rc_2 rc_3
 +          tap_sel_b_0 tap_sel_b_1 tap_sel_b_2 tap_sel_b_3 tap_sel_b_4 tap_sel_b_5 tap_sel_b_6 tap_sel_b_7 tap_sel_b_8 tap_sel_b_9 tap_sel_b_10 tap_sel_b_11 tap_sel_b_12 tap_sel_b_13 tap_sel_b_14 tap_sel_b_15
 +          mux_sel_0 mux_sel_1 mux_sel_2 mux_sel_3
 +          mux_sel_b_0 mux_sel_b_1 mux_sel_b_2 mux_sel_b_3
-+          test_en test_en_b wup vdd vss decode
++          test_en test_en_b wup rst2 gc_late_0 gc_late_1 gc_late_2 gc_late_3 tm_late change
++          vdd vss decode
 
 * controller outputs at reset
 * The controller is not part of the transistor-level netlist, so its outputs
@@ -62,7 +65,6 @@ Xtie_run   ctl_run  vdd vss sg13g2_tielo
 Xtie_sdo   sdo      vdd vss sg13g2_tielo
 Xtie_done  done     vdd vss sg13g2_tielo
 Xtie_ntrip notrip   vdd vss sg13g2_tielo
-Xtie_rst   rst      vdd vss sg13g2_tielo
 
 * ---------------------------------------------------------------- wire loads
 * estimate, 100 to 200 um of Metal2 between blocks
@@ -77,5 +79,8 @@ XCw_vthn   vthn   vss cparasitic c=10f
 XCw_vcm1   vcm1   vss cparasitic c=10f
 XCw_vcmref vcmref vss cparasitic c=10f
 XCw_amux   amux   vss cparasitic c=10f
+XCw_rst1   rst1   vss cparasitic c=20f
+XCw_rst2   rst2   vss cparasitic c=30f
+XCw_change change vss cparasitic c=10f
 
 .ends nutwake

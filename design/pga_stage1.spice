@@ -65,4 +65,10 @@ XDn     vdd  vss  midn gaten vbpr vbnr resistor_drive
 XMrp    vgp  rst  outn vss sg13_hv_nmos w=0.3u l=1u ng=1
 XMrn    vgn  rst  outp vss sg13_hv_nmos w=0.3u l=1u ng=1
 
+* Each pseudo-resistor's middle node joins its virtual ground, so the
+* resistor leaves reset with no current. Left alone, the middle nodes sat
+* 0.4 V above both ends and 19 mV apart after the supply ramp.
+XMrmp   midp rst  vgp  vss sg13_hv_nmos w=0.3u l=1u ng=1
+XMrmn   midn rst  vgn  vss sg13_hv_nmos w=0.3u l=1u ng=1
+
 .ends pga_stage1

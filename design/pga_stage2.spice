@@ -250,6 +250,8 @@ XDn     vdd  vss  midn gaten vbpr vbnr stage2_drive
 * vcmref the hv pair would starve at slow_cold.
 XMrp    vgp  rst  lsn  vss sg13_hv_nmos w=0.3u l=1u ng=1
 XMrn    vgn  rst  lsp  vss sg13_hv_nmos w=0.3u l=1u ng=1
+XMrmp   midp rst  vgp  vss sg13_hv_nmos w=0.3u l=1u ng=1     ; middle nodes as in stage 1
+XMrmn   midn rst  vgn  vss sg13_hv_nmos w=0.3u l=1u ng=1
 
 * ---------------------------------------------------------------- wire loads
 XCwp    vgp   vss  cparasitic c=5f                              ; estimate, bank routing

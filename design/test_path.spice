@@ -2,49 +2,46 @@
 * test_path.spice    injection and shunt capacitors, ATEST source mux
 * -----------------------------------------------------------------------------
 
-.subckt test_path vdd vss tm tmb tinj micp micn outp outn s1p vthp
+.subckt test_path vdd vss tm tmb tm_late tinj micp micn outp outn s1p vthp
 + sel_0 sel_1 sel_2 sel_3 selb_0 selb_1 selb_2 selb_3 amux
 
+* ---------------------------------------------------------------- gate links
+* link falls a late copy after tm, so on leaving test mode the injection
+* plate is back at its level before the gates let go.
+Xlink    link    tm      tm_late vdd    vss   sg13g2_or2_1
+
+* One stack per gate joins it to the plate node of both its capacitors. With
+* link low the plate node floats, so the gate sees only the off stack in
+* series with 2.3 pF. Four devices of the model's least width, each about
+* 0.44 TOhm off at fast_hot. Every stack node sits at the gate's DC level, so
+* no junction is biased.
+XMlp_a   micp    link    lp_1   vss    sg13_hv_nmos w=0.3u  l=10u ng=1
+XMlp_b   lp_1    link    lp_2   vss    sg13_hv_nmos w=0.3u  l=10u ng=1
+XMlp_c   lp_2    link    lp_3   vss    sg13_hv_nmos w=0.3u  l=10u ng=1
+XMlp_d   lp_3    link    plate_p vss    sg13_hv_nmos w=0.3u  l=10u ng=1
+XMln_a   micn    link    ln_1   vss    sg13_hv_nmos w=0.3u  l=10u ng=1
+XMln_b   ln_1    link    ln_2   vss    sg13_hv_nmos w=0.3u  l=10u ng=1
+XMln_c   ln_2    link    ln_3   vss    sg13_hv_nmos w=0.3u  l=10u ng=1
+XMln_d   ln_3    link    plate_n vss    sg13_hv_nmos w=0.3u  l=10u ng=1
+
 * ---------------------------------------------------------------- capacitors
-* Top plates face the gates. With tm low every bottom plate floats behind
-* thick-oxide switches, so the gates see only the bottom-plate parasitics.
-* The kit's 55 mOhm top-plate resistor must not sit on a floating plate,
-* whose only conductance is fA of switch leakage, or the DC matrix loses
-* that node in double precision.
-XCinj_p  micp    inj_p   cap_cmim w=14.09u l=14.09u                   ; 300 fF
-XCinj_n  micn    inj_n   cap_cmim w=14.09u l=14.09u
-XCts_p   micp    ts_p    cap_cmim w=36.46u l=36.46u                   ; 2 pF
-XCts_n   micn    ts_n    cap_cmim w=36.46u l=36.46u
+* Bottom plates face the gates and every top plate sits on a driven node. The
+* kit's 55 mOhm top-plate resistor on a node group of fS conductance leaves
+* the DC matrix singular in double precision.
+XCinj_p  inj     plate_p cap_cmim w=14.09u l=14.09u                   ; 300 fF
+XCinj_n  vss     plate_n cap_cmim w=14.09u l=14.09u
+XCts_p   vss     plate_p cap_cmim w=36.46u l=36.46u                   ; 2 pF
+XCts_n   vss     plate_n cap_cmim w=36.46u l=36.46u
 
 * bottom-plate parasitics
-XCb_injp inj_p   vss     cparasitic c=2f                              ; estimate, plate and 50 um of Metal2
-XCb_injn inj_n   vss     cparasitic c=2f
-XCb_tsp  ts_p    vss     cparasitic c=10f                             ; estimate, 1330 um2 plate over substrate
-XCb_tsn  ts_n    vss     cparasitic c=10f
+XCb_p    plate_p vss     cparasitic c=12f                             ; estimate, both plates and 60 um of Metal2
+XCb_n    plate_n vss     cparasitic c=12f
 
-* ---------------------------------------------------------------- injection switch
-* The NMOS carries the tone at 0.3 V. Both devices see a negative VGS when off,
-* so one of each is enough. The PMOS well sits on tinj, so the floating plate
-* stays near 0.3 V and entering test mode does not step the gate.
-XMinj_n  tinj    tm      inj_p   vss    sg13_hv_nmos w=0.3u  l=10u ng=1
-XMinj_p  tinj    tmb     inj_p   tinj   sg13_hv_pmos w=0.3u  l=10u ng=1
-
-* ---------------------------------------------------------------- bottom-plate switches
-* An off switch shunts its gate with about its own off resistance, so four
-* devices of the model's least width (0.3 um) are stacked. One is 0.44 TOhm
-* off at fast_hot, so the stack is about 1.8 TOhm.
-XMgn_a   inj_n   tm      gn_1    vss    sg13_hv_nmos w=0.3u  l=10u ng=1
-XMgn_b   gn_1    tm      gn_2    vss    sg13_hv_nmos w=0.3u  l=10u ng=1
-XMgn_c   gn_2    tm      gn_3    vss    sg13_hv_nmos w=0.3u  l=10u ng=1
-XMgn_d   gn_3    tm      vss     vss    sg13_hv_nmos w=0.3u  l=10u ng=1
-XMtp_a   ts_p    tm      tp_1    vss    sg13_hv_nmos w=0.3u  l=10u ng=1
-XMtp_b   tp_1    tm      tp_2    vss    sg13_hv_nmos w=0.3u  l=10u ng=1
-XMtp_c   tp_2    tm      tp_3    vss    sg13_hv_nmos w=0.3u  l=10u ng=1
-XMtp_d   tp_3    tm      vss     vss    sg13_hv_nmos w=0.3u  l=10u ng=1
-XMtn_a   ts_n    tm      tn_1    vss    sg13_hv_nmos w=0.3u  l=10u ng=1
-XMtn_b   tn_1    tm      tn_2    vss    sg13_hv_nmos w=0.3u  l=10u ng=1
-XMtn_c   tn_2    tm      tn_3    vss    sg13_hv_nmos w=0.3u  l=10u ng=1
-XMtn_d   tn_3    tm      vss     vss    sg13_hv_nmos w=0.3u  l=10u ng=1
+* ---------------------------------------------------------------- injection plate
+* The top plate follows TINJ in test mode and is held at VSS, the tone's DC
+* level, otherwise. The gate then keeps the charge it had with no tone.
+XMinj    tinj    tm      inj    vss    sg13_lv_nmos w=1u    l=0.5u ng=1
+XMhold   inj     tmb     vss    vss    sg13_lv_nmos w=1u    l=0.5u ng=1
 
 * ---------------------------------------------------------------- ATEST mux
 XMm0_n   outp    sel_0   amux    vss    sg13_lv_nmos w=0.3u  l=2u  ng=1

@@ -134,11 +134,12 @@ Each was simulated where the part exists.
        there for seconds, so the PGA does not amplify.
      - serious
      - Thick-oxide reset switches across Cf1 and from each stage 2 virtual
-       ground to its shifter output are in the stages. The reset block that
-       drives them (power-up release after a headroom replica, then a timed
-       interval) is not yet in the chain.
-     - powerup bench, rows powerup_wake and powerup_quiet (listed in
-       signoff/pending).
+       ground to its shifter output. The reset block holds them until a
+       headroom replica reports ready, then about 1 ms for the supply to
+       settle, then a timed interval. Stage 1 is released 17 to 22 us
+       before stage 2.
+     - powerup and powerup_fast benches (rows powerup_wake, powerup_quiet,
+       powerup_wake_fast_ramp and powerup_quiet_fast_ramp).
    * - S2
      - Entering test mode steps the floating bottom plate of Cinj by its
        offset from TINJ's DC level. Through the divider and 100 of gain the
@@ -148,8 +149,8 @@ Each was simulated where the part exists.
      - A TM change starts the reset pulse, which clears both stages after the
        test switches settle. The injection PMOS well sits on TINJ, so the
        floating plate stays at TINJ's level.
-     - the test-mode entry row (tmstep), listed in signoff/pending until the
-       reset block is in the chain.
+     - tmstep bench (row tmstep_output, the PGA output 4.1 ms after a TM
+       rise with TINJ 10 mV off, at GC = 15).
    * - S3
      - A gain change moves the charge that the output offset puts on the
        parked feedback increments, so the remaining Cf2 holds up to four
@@ -157,8 +158,8 @@ Each was simulated where the part exists.
      - serious
      - A GC change starts the reset pulse, which returns stage 2 to unity
        gain and clears the stored charge.
-     - the gain-change row (gainstep) over the 20 mismatch samples, listed in
-       signoff/pending until the reset block is in the chain.
+     - threshold bench (rows gainstep_threshold at every corner and
+       gainstep_mismatch over the 20 samples).
    * - S4
      - A dead or late comp_neg passes every bench, because every burst and
        tone is symmetric and comp_pos alone raises WUP.
@@ -232,8 +233,7 @@ the revised plan was built, and are kept here because they change the plan.
      - serious
      - Stage 2's reset switches go from each virtual ground to its level
        shifter's output.
-     - power-up and gain-change runs at slow_cold, once the reset block is
-       in the chain.
+     - powerup, powerup_fast and the gain-step rows at slow_cold.
    * - 17
      - A single-device pseudo-resistor carries +-170 to +-200 mV at full
        swing, and its exponential current through Cf2 gives -28 to
@@ -259,8 +259,9 @@ the revised plan was built, and are kept here because they change the plan.
        stage 1 at 0.92 to 0.97 V with its pair off.
      - serious
      - The power-up release waits for a headroom replica of stage 1's tail
-       and input device at VCM1.
-     - powerup bench at slow_cold, once the reset block is in the chain.
+       and input device at VCM1, then about 1 ms more, because at fast_hot
+       the replica is ready at 0.56 V and the supply still rises by 0.7 V.
+     - powerup bench at slow_cold and fast_hot.
    * - 20
      - About 7 mVrms of chain noise at the comparators can give several
        edges per crossing with 2 to 4 mV of hysteresis.
@@ -270,8 +271,11 @@ the revised plan was built, and are kept here because they change the plan.
    * - 21
      - A GC change late in a reset pulse gets no pulse of its own.
      - minor
-     - A change seen during a pulse restarts it.
-     - the decode testbench, once the change flag is in the chain.
+     - Every edge of a GC or TM bit flags a change for about 1 us against
+       its late copy, and a flag clears the timer, so a change during a
+       pulse restarts it.
+     - the decode testbench (change flag per bit) and the reset bench (row
+       reset_pulse_restart).
    * - 22
      - The plan's gate-biased pseudo-resistor is hv PMOS with its gate one
        replica VSG below the middle node. The replica (100 um by 0.5 um at

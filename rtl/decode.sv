@@ -1,5 +1,5 @@
 // -----------------------------------------------------------------------------
-// decode.sv    gain, threshold and test-mux decoders, WUP OR
+// decode.sv    code decoders, WUP gate and code-change flag
 // -----------------------------------------------------------------------------
 
 module decode (
@@ -19,7 +19,11 @@ module decode (
     output logic [3:0]  mux_sel_b,
     output logic        test_en,
     output logic        test_en_b,
-    output logic        wup
+    output logic        wup,
+    input  logic        rst,
+    input  logic [3:0]  gc_late,
+    input  logic        tm_late,
+    output logic        change
 );
 
     logic [3:0] rc_used;
@@ -54,7 +58,12 @@ module decode (
     assign test_en   = tm;
     assign test_en_b = ~tm;
 
-    // wake output
-    assign wup = cmp_pos | cmp_neg;
+    // wake output, held low through a reset pulse
+    assign wup = (cmp_pos | cmp_neg) & ~rst;
+
+    // code-change flag
+    // The late copies lag GC and TM by about a microsecond in the reset
+    // block, so every edge of a code bit flags a change for that long.
+    assign change = (gc != gc_late) || (tm != tm_late);
 
 endmodule

@@ -13,6 +13,8 @@ module decode_tb;
     logic [15:0] tap_sel, tap_sel_b;
     logic [3:0]  mux_sel, mux_sel_b;
     logic        test_en, test_en_b, wup;
+    logic        rst, tm_late, change;
+    logic [3:0]  gc_late;
     integer      failures = 0;
     integer      vectors  = 0;
 
@@ -40,6 +42,9 @@ module decode_tb;
             asel    = mode[3:2];
             cmp_pos = mode[4];
             cmp_neg = mode[5];
+            rst     = 1'b0;
+            gc_late = 4'(g);
+            tm_late = mode[1];
             #1;
             vectors++;
 
@@ -62,8 +67,26 @@ module decode_tb;
             end
             check(test_en === tm && test_en_b === ~tm, "test_en");
 
-            // wake OR
+            // wake OR, no change while the late copies agree
             check(wup === (cmp_pos | cmp_neg), "wup");
+            check(change === 1'b0, "change idle");
+
+            // held low in a reset pulse
+            rst = 1'b1;
+            #1;
+            check(wup === 1'b0, "wup in reset");
+            rst = 1'b0;
+
+            // every single-bit edge of GC or TM flags a change
+            for (int b = 0; b < 5; b++) begin
+                if (b < 4) gc_late = 4'(g) ^ 4'(1 << b);
+                else       tm_late = ~mode[1];
+                #1;
+                check(change === 1'b1, "change");
+                gc_late = 4'(g);
+                tm_late = mode[1];
+            end
+            #1;
         end
         $display("decode_tb: %0d vectors, %0d failures", vectors, failures);
         if (failures == 0) $display("PASS");

@@ -16,6 +16,8 @@ gain_gc0 = 99.29
 Note: Dynamic gmin stepping completed
 offset_mv_gc15 = 3.5
 gain_gc15 = 395.7
+offset_step_mv = -2.4
+pulse_step_us = 66.8
 """
 
 
@@ -30,6 +32,11 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(parameters["offset_0"], -0.00125)
         self.assertAlmostEqual(parameters["offset_15"], 0.0035)
         self.assertAlmostEqual(parameters["gain_0"], 99.29)
+        self.assertAlmostEqual(parameters["offset_step"], -0.0024)
+
+    def test_missing_gain_step_fails(self):
+        with self.assertRaises(threshold.BenchError):
+            threshold.chain_parameters(threshold.figures(LOG.replace("offset_step_mv", "offset_mv")))
 
     def test_missing_figure_fails(self):
         with self.assertRaises(threshold.BenchError):

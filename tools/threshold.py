@@ -4,9 +4,10 @@
 # -----------------------------------------------------------------------------
 """Run the threshold bench as two ngspice decks under signoff.
 
-The chain deck gives the PGA gain and output offset at GC = 0 and 15, and the
-trips deck finds the comparator DC trips with those figures set as
-parameters, so the trip ramps never solve the chain. Figures are printed as
+The chain deck gives the PGA gain and output offset at GC = 0 and 15, the
+gain-step deck the output offset just after the reset pulse of a step from
+GC = 0 to 15, and the trips deck finds the comparator trips with those
+figures set as parameters, so the trip ramps never solve the chain. Figures are printed as
 "name = value". Any failed or missing simulation exits non-zero.
 """
 
@@ -19,6 +20,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$")
 CHAIN_FIGURES = ("offset_mv_gc0", "gain_gc0", "offset_mv_gc15", "gain_gc15")
+STEP_FIGURES = ("offset_step_mv", "pulse_step_us")
 FALLBACK = "Transient op started"
 MISMATCH = re.compile(r"^(\.lib\s+\S+\s+\S+?)_mismatch\s*$", re.I | re.M)
 NODE = re.compile(r"^\s*([a-z0-9_.]+)\s+=\s+(\S+)\s*$", re.I)
@@ -174,6 +176,18 @@ def sample_chain(chain_text, nominal, folder, header, netlist):
     return found
 
 
+def gain_step(step_text, folder, header, netlist, levels=None):
+    """Offset after a step from GC = 0 to 15, from the sample's own levels."""
+    if levels is not None:
+        step_text = without_node_sets(step_text).replace(
+            "\n.control", f"\n.include {levels}\n.control", 1)
+    found = simulate("gainstep", step_text, folder, header, netlist)
+    missing = [name for name in STEP_FIGURES if name not in found]
+    if missing:
+        raise BenchError("gain-step deck gave no " + ", ".join(missing))
+    return found
+
+
 def trips_start(trips_text, nominal, folder, header, netlist):
     """The trips deck with node sets from its solution at RC = 0.
 
@@ -194,14 +208,15 @@ def trips_start(trips_text, nominal, folder, header, netlist):
 
 
 def chain_parameters(chain):
-    missing = [name for name in CHAIN_FIGURES if name not in chain]
+    missing = [name for name in CHAIN_FIGURES + STEP_FIGURES if name not in chain]
     if missing:
-        raise BenchError("chain deck gave no " + ", ".join(missing))
+        raise BenchError("chain decks gave no " + ", ".join(missing))
     return {
         "offset_0": chain["offset_mv_gc0"] / 1000,
         "offset_15": chain["offset_mv_gc15"] / 1000,
         "gain_0": chain["gain_gc0"],
         "gain_15": chain["gain_gc15"],
+        "offset_step": chain["offset_step_mv"] / 1000,
     }
 
 
@@ -215,10 +230,13 @@ def main():
     try:
         chain_text = inline(ROOT / "benches/threshold_chain.sp")
         nominal = nominal_header(Path(header).read_text())
+        step_text = inline(ROOT / "benches/threshold_gainstep.sp")
         if nominal is None:
             chain = simulate("chain", chain_text, folder, header, netlist)
+            chain.update(gain_step(step_text, folder, header, netlist))
         else:
             chain = sample_chain(chain_text, nominal, folder, header, netlist)
+            chain.update(gain_step(step_text, folder, header, netlist, "sample_levels_gc0.spice"))
         parameters = chain_parameters(chain)
         trips_text = with_parameters(inline(ROOT / "benches/threshold_trips.sp"), parameters)
         trips = simulate("trips", trips_start(trips_text, nominal, folder, header, netlist),
@@ -228,7 +246,7 @@ def main():
     except BenchError as error:
         print(f"threshold: {error}", file=sys.stderr)
         return 1
-    for name in CHAIN_FIGURES:
+    for name in CHAIN_FIGURES + STEP_FIGURES:
         print(f"{name} = {chain[name]:.6g}")
     for name, value in trips.items():
         print(f"{name} = {value:.6g}")

@@ -136,7 +136,7 @@ doc/pga_stage1_layout.png); `make test` builds the GDS itself.
 | Path | Contents |
 |---|---|
 | design/ | one SPICE subcircuit per block, nutwake.spice as the top level |
-| rtl/decode.sv | decode logic: GC thermometer, RC one-hot, ASEL decode, RC source select, WUP OR |
+| rtl/decode.sv | decode logic: GC thermometer, RC one-hot, ASEL decode, RC source select, WUP gate, code-change flag |
 | layout/ | gdstk script of the drawn first stage and its PNG snapshot |
 | benches/ | ngspice testbenches, one per figure group; chip.inc is the whole-chain fixture |
 | signoff/ | sign-off configurations (nutwake, pga_stage1), the locked limits and the list of open items |
