@@ -50,7 +50,7 @@ doc/pga_stage1_layout.png: build/layout/pga_stage1.gds layout/snapshot.py
 layout: build/layout/pga_stage1.gds doc/pga_stage1_layout.png
 
 # ---------------------------------------------------------------- main job
-demo: setup rtl
+demo: setup rtl build/layout/pga_stage1.gds
 	$(PYTHON) -m pip install -q -r requirements-plot.txt
 	$(SIGNOFF) sim signoff/nutwake.toml function --corner tt
 	$(PYTHON) tools/plot_function.py build/signoff/nutwake.sim.function/spec/function/tt doc/function_tt.png

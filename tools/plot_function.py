@@ -34,7 +34,7 @@ def main():
     axes[2].plot(time_ms, wup, color="black", lw=0.8)
     axes[2].set_ylabel("WUP (V)")
     axes[2].set_xlabel("time (ms)")
-    axes[0].set_title("nutwake at tt, GC = RC = 8, burst 6 dB above threshold (schematic)", fontsize=9)
+    axes[0].set_title("nutwake at tt, GC = RC = 8, burst 6 dB above threshold (stage 1 extracted, other blocks schematic)", fontsize=9)
     for axis in axes:
         axis.grid(alpha=0.3)
     figure.tight_layout()
