@@ -84,11 +84,46 @@ Ratest atest 0  1meg
 * Starting levels for Newton only, released before the operating point is
 * solved. From zero, the first iterations throw the follower gates far off
 * their pseudo-resistors' fA range and the gates read NaN, so they start at
-* VSS. Stage 2's virtual grounds follow the shifters, about 0.12, 0.19 and
-* 0.28 V over the corners.
+* VSS, with the test path's plates and stacks, the bias lines start near their
+* levels and the reset block starts idle. Without these Newton and every
+* stepping failed at one corner or another. Stage 2's virtual grounds follow
+* the shifters, about 0.12, 0.19 and 0.28 V over the corners.
 .param vg2_start = {0.19 + 0.75 * (vdd - 1.2)}
 .nodeset v(micp)=0
 .nodeset v(micn)=0
+.nodeset v(x1.xtest.inj)=0
+.nodeset v(x1.xtest.plate_p)=0
+.nodeset v(x1.xtest.plate_n)=0
+.nodeset v(x1.xtest.lp_1)=0
+.nodeset v(x1.xtest.lp_2)=0
+.nodeset v(x1.xtest.lp_3)=0
+.nodeset v(x1.xtest.ln_1)=0
+.nodeset v(x1.xtest.ln_2)=0
+.nodeset v(x1.xtest.ln_3)=0
+.nodeset v(x1.xtest.pp_1)=0
+.nodeset v(x1.xtest.pp_2)=0
+.nodeset v(x1.xtest.pn_1)=0
+.nodeset v(x1.xtest.pn_2)=0
+.nodeset v(x1.xtest.pp_3)=0
+.nodeset v(x1.xtest.pn_3)=0
+.nodeset v(x1.xreset.timer)={vdd}
+.nodeset v(x1.xreset.settle)={vdd}
+.nodeset v(x1.rst1)=0
+.nodeset v(x1.rst2)=0
+.nodeset v(x1.change)=0
+.nodeset v(x1.vbp)={vdd - 0.4}
+.nodeset v(x1.vbn)=0.25
+.nodeset v(x1.vbpr)={vdd - 0.5}
+.nodeset v(x1.vbnr)=0.43
+.nodeset v(x1.xbias.st)=0
+.nodeset v(x1.vcm1)={2*vref/9}
+.nodeset v(x1.vcmref)={7*vref/18}
+.nodeset v(x1.folp)=0.6
+.nodeset v(x1.foln)=0.6
+.nodeset v(x1.xstage1.vgp)={2*vref/9}
+.nodeset v(x1.xstage1.vgn)={2*vref/9}
+.nodeset v(x1.xstage1.midp)={2*vref/9}
+.nodeset v(x1.xstage1.midn)={2*vref/9}
 .nodeset v(x1.s1p)={2*vref/9}
 .nodeset v(x1.s1n)={2*vref/9}
 .nodeset v(x1.outp)={7*vref/18}

@@ -31,6 +31,11 @@ Xp1n x1.xstage1.gaten x1.xstage1.midn probe_resistor
 Xp2p x1.xstage2.gatep x1.xstage2.midp probe_resistor
 Xp2n x1.xstage2.gaten x1.xstage2.midn probe_resistor
 
+* ---------------------------------------------------------------- plate probes
+* A test current into each plate node, zero until the last analysis
+Iplp 0 x1.xtest.plate_p dc 0 ac 0
+Ipln 0 x1.xtest.plate_n dc 0 ac 0
+
 .control
 * ---------------------------------------------------------------- levels
 op
@@ -77,5 +82,25 @@ let gain      = mag(v(x1.folp) - v(x1.foln)) / 2
 let above     = gain ge $passband / sqrt(2)
 let f_bias_hz = vecmin(real(frequency) + 1e30 * (1 - above))
 echo "f_bias_hz = $&f_bias_hz"
+
+* ---------------------------------------------------------------- plate conductance
+* In place at 1 uHz, so the stack and junction leakage count, and the 2.3 pF
+* adds only 1e-17 S, all of it imaginary.
+alter @vsp[acmag] = 0
+alter @vsn[acmag] = 0
+alter @iplp[acmag] = 1
+ac lin 1 1u 1u
+let plate_p_ps = real(1 / v(x1.xtest.plate_p)) * 1e12
+echo "plate_p_ps = $&plate_p_ps"
+set plate_p = $&plate_p_ps
+alter @iplp[acmag] = 0
+alter @ipln[acmag] = 1
+ac lin 1 1u 1u
+let plate_n_ps = real(1 / v(x1.xtest.plate_n)) * 1e12
+echo "plate_n_ps = $&plate_n_ps"
+let plate_min_ps = min($plate_p, plate_n_ps)
+let plate_max_ps = max($plate_p, plate_n_ps)
+echo "plate_min_ps = $&plate_min_ps"
+echo "plate_max_ps = $&plate_max_ps"
 .endc
 .end

@@ -39,7 +39,7 @@ Xcomp_neg  vdd vss outn vthp vthn outp cmp_neg vbp vbn comparator
 Xtest      vdd vss test_en test_en_b tm_late tinj micp micn outp outn s1p vthp
 +          mux_sel_0 mux_sel_1 mux_sel_2 mux_sel_3
 +          mux_sel_b_0 mux_sel_b_1 mux_sel_b_2 mux_sel_b_3
-+          amux test_path
++          amux vbpr test_path
 Xbuffer    vdd vss amux atest test_en test_en_b vbp vbn test_buffer
 
 * ---------------------------------------------------------------- logic

@@ -383,10 +383,10 @@ Crossing logs overwritten
 6 Reset block
 -------------
 
-The reset block is built on branch reset-chain and is not in main's chain.
-Its first cut kept latched copies of GC and TM, taken at the end of each
-pulse. Figures of this section come from `signoff sim` runs of that branch
-at the corner named, unless run H is named.
+The reset block was first built on a branch, outside the chain, and its
+first cut kept latched copies of GC and TM, taken at the end of each pulse.
+Figures of this section come from `signoff sim` runs at the corner named,
+unless run H is named. The crossings are those of `make crossings`.
 
 Latched copies metastable at DC
    With reload low the copies were closed latches, so the DC problem had a
@@ -469,3 +469,49 @@ Operating points lost at the corners with the reset block (run H)
    test-mode entry row (0.011 to 0.025 of VTH) and threshold_mismatch
    (0.797 to 1.742 dB). The branch was therefore not merged, and main keeps
    the chain of run G.
+
+Decode port count
+   Joining the gate links to the decode logic needed a 101st port on the
+   decode subcircuit. ngspice then left the decode's VDD and VSS unconnected
+   in the chain without an error, every logic output sat near 20 mV, the
+   bias took a wrong state and the feedback pseudo-resistors read 13 to
+   47 TOhm at tt. The decode keeps its 100 ports, and the link is an OR gate
+   of TM and its late copy inside the test path.
+
+Test capacitors between the gates and their plates
+   With the top plates moved off the gates onto driven nodes (TINJ's switch
+   and VSS) and a four-device stack joining each gate to its bottom plates,
+   the follower bench still fell back at ss, 1.32 V, -40 C. The plate nodes
+   held only junction leakage there. With all four test capacitors ideal, or
+   the injection capacitor alone ideal, the same operating point solved.
+   Each plate now has a DC path to VSS, the level it holds in test mode.
+
+Plate path drive
+   Two feedback pseudo-resistors in series driven by a resistor_drive with
+   its middle input on VSS gave 2.1 pS at tt and 3.4 pS at fast_hot, because
+   the drive's copy node cannot follow VSS and sits about 0.1 V above it.
+   The replica now stands on VSS itself. Three resistors in series then gave
+   0.21 pS at slow_cold and 1.002 pS at fast_hot, stack leakage included, so
+   there are four.
+
+Single gate switch
+   One switch per gate in place of the stack removed the stack's middle
+   nodes, but let the plate path raise the gate corner at fast_hot with
+   1.08 V from 0.26 to 0.66 Hz and the plate conductance to 1.3 pS. The
+   stack stays.
+
+Operating points that moved between corners
+   With the plate paths in, the follower bench fell back at fast_hot in one
+   netlist, at 1.32 V and -40 C in the next, and at fast_hot with 1.08 V in a
+   third, each change of the netlist moving the failure. At fast_hot the
+   chain without the reset block solved, and so did the chain with any one
+   test capacitor made ideal, so no one element was the cause. Newton
+   started from zero on the bias lines, and its iterates drove the rppd
+   ladder past the model's voltage range. KLU, a fixed gmin ladder, 1000
+   Newton iterations and skipping the first Newton solve (noopiter) each
+   left at least one corner falling back. Starting levels for the bias
+   lines, stage 1's virtual grounds and middle nodes, the followers' outputs,
+   the test path's plates and stacks and the reset block's timer (released
+   before the operating point is solved, as for the gates) solved the
+   follower bench at all three corners and the four crossings.
+
