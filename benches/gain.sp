@@ -19,7 +19,7 @@ PGA gain from the follower outputs at 1 kHz for every gain code, and the -3 dB c
 * because with them the follower bench of a chain with a faulty drive fell
 * back at slow_cold.
 .nodeset v(x1.xstage2.xota.tail)={vdd - 0.28}
-.nodeset v(x1.xstage2.xota.ta)={vdd - 0.29}
+.nodeset v(x1.xstage2.xota.ta)={vdd - 0.235}
 .nodeset v(x1.xstage2.xota.xp)=0.38
 .nodeset v(x1.xstage2.xota.xn)=0.38
 .nodeset v(x1.xstage2.xota.fp)=0.11

@@ -109,7 +109,8 @@ Rpin       atest   0     1meg
 * value. For the common-mode loops the stimulus is the reference pin.
 let pm_s1 = 360
 let pm_s2 = 360
-let pm_cm = 360
+let pm_cm1 = 360
+let pm_cm2 = 360
 
 foreach code 0 15
   alterparam gcode = $code
@@ -170,8 +171,8 @@ foreach code 0 15
     let pm = 180 + tphc
   end
   echo "pm_cmfb1_deg_gc$code = $&pm"
-  if pm < pm_cm
-    let pm_cm = pm
+  if pm < pm_cm1
+    let pm_cm1 = pm
   end
 
   * common-mode loop of stage 2
@@ -190,13 +191,20 @@ foreach code 0 15
     let pm = 180 + tphc
   end
   echo "pm_cmfb2_deg_gc$code = $&pm"
-  if pm < pm_cm
-    let pm_cm = pm
+  if pm < pm_cm2
+    let pm_cm2 = pm
   end
 end
 
+* worst code of each loop, and of both common-mode loops for the row
+let pm_cm = pm_cm1
+if pm_cm2 < pm_cm
+  let pm_cm = pm_cm2
+end
 echo "pm_stage1_deg = $&pm_s1"
 echo "pm_stage2_deg = $&pm_s2"
+echo "pm_cmfb1_deg = $&pm_cm1"
+echo "pm_cmfb2_deg = $&pm_cm2"
 echo "pm_cmfb_deg = $&pm_cm"
 
 * ATEST buffer with its pin load

@@ -59,176 +59,22 @@ XCfp    outn  vgp  cap_cmim w=8.110u l=8.110u
 XCfn    outp  vgn  cap_cmim w=8.110u l=8.110u
 
 * ---------------------------------------------------------------- feedback bank
-* Increment k is Cf2(k) - Cf2(k+1) with Cf2(GC) = 400 fF / 1.0965^GC. One
-* plate stays on the virtual ground, and the other goes to the output when
-* en_k is high or is parked on vcmref. Every plate on a virtual ground is the
-* bottom plate (MINUS), because the kit's 55 mOhm top-plate resistor on a TOhm
-* node leaves the DC matrix singular in double precision.
-* increment 0, 35.20 fF
-XCbp0   bp0 vgp cap_cmim w=4.790u l=4.790u
-XMsp0n  bp0   en_0   outn  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMsp0p  bp0   enb_0  outn  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMrp0n  bp0   enb_0  vcmref vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMrp0p  bp0   en_0   vcmref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XCbn0   bn0 vgn cap_cmim w=4.790u l=4.790u
-XMsn0n  bn0   en_0   outp  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMsn0p  bn0   enb_0  outp  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMrn0n  bn0   enb_0  vcmref vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMrn0p  bn0   en_0   vcmref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-* increment 1, 32.10 fF
-XCbp1   bp1 vgp cap_cmim w=4.575u l=4.575u
-XMsp1n  bp1   en_1   outn  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMsp1p  bp1   enb_1  outn  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMrp1n  bp1   enb_1  vcmref vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMrp1p  bp1   en_1   vcmref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XCbn1   bn1 vgn cap_cmim w=4.575u l=4.575u
-XMsn1n  bn1   en_1   outp  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMsn1p  bn1   enb_1  outp  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMrn1n  bn1   enb_1  vcmref vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMrn1p  bn1   en_1   vcmref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-* increment 2, 29.28 fF
-XCbp2   bp2 vgp cap_cmim w=4.365u l=4.365u
-XMsp2n  bp2   en_2   outn  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMsp2p  bp2   enb_2  outn  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMrp2n  bp2   enb_2  vcmref vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMrp2p  bp2   en_2   vcmref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XCbn2   bn2 vgn cap_cmim w=4.365u l=4.365u
-XMsn2n  bn2   en_2   outp  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMsn2p  bn2   enb_2  outp  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMrn2n  bn2   enb_2  vcmref vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMrn2p  bn2   en_2   vcmref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-* increment 3, 26.70 fF
-XCbp3   bp3 vgp cap_cmim w=4.165u l=4.165u
-XMsp3n  bp3   en_3   outn  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMsp3p  bp3   enb_3  outn  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMrp3n  bp3   enb_3  vcmref vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMrp3p  bp3   en_3   vcmref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XCbn3   bn3 vgn cap_cmim w=4.165u l=4.165u
-XMsn3n  bn3   en_3   outp  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMsn3p  bn3   enb_3  outp  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMrn3n  bn3   enb_3  vcmref vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMrn3p  bn3   en_3   vcmref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-* increment 4, 24.35 fF
-XCbp4   bp4 vgp cap_cmim w=3.975u l=3.975u
-XMsp4n  bp4   en_4   outn  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMsp4p  bp4   enb_4  outn  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMrp4n  bp4   enb_4  vcmref vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMrp4p  bp4   en_4   vcmref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XCbn4   bn4 vgn cap_cmim w=3.975u l=3.975u
-XMsn4n  bn4   en_4   outp  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMsn4p  bn4   enb_4  outp  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMrn4n  bn4   enb_4  vcmref vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMrn4p  bn4   en_4   vcmref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-* increment 5, 22.21 fF
-XCbp5   bp5 vgp cap_cmim w=3.795u l=3.795u
-XMsp5n  bp5   en_5   outn  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMsp5p  bp5   enb_5  outn  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMrp5n  bp5   enb_5  vcmref vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMrp5p  bp5   en_5   vcmref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XCbn5   bn5 vgn cap_cmim w=3.795u l=3.795u
-XMsn5n  bn5   en_5   outp  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMsn5p  bn5   enb_5  outp  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMrn5n  bn5   enb_5  vcmref vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMrn5p  bn5   en_5   vcmref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-* increment 6, 20.25 fF
-XCbp6   bp6 vgp cap_cmim w=3.620u l=3.620u
-XMsp6n  bp6   en_6   outn  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMsp6p  bp6   enb_6  outn  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMrp6n  bp6   enb_6  vcmref vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMrp6p  bp6   en_6   vcmref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XCbn6   bn6 vgn cap_cmim w=3.620u l=3.620u
-XMsn6n  bn6   en_6   outp  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMsn6p  bn6   enb_6  outp  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMrn6n  bn6   enb_6  vcmref vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMrn6p  bn6   en_6   vcmref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-* increment 7, 18.47 fF
-XCbp7   bp7 vgp cap_cmim w=3.455u l=3.455u
-XMsp7n  bp7   en_7   outn  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMsp7p  bp7   enb_7  outn  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMrp7n  bp7   enb_7  vcmref vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMrp7p  bp7   en_7   vcmref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XCbn7   bn7 vgn cap_cmim w=3.455u l=3.455u
-XMsn7n  bn7   en_7   outp  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMsn7p  bn7   enb_7  outp  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMrn7n  bn7   enb_7  vcmref vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMrn7p  bn7   en_7   vcmref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-* increment 8, 16.85 fF
-XCbp8   bp8 vgp cap_cmim w=3.300u l=3.300u
-XMsp8n  bp8   en_8   outn  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMsp8p  bp8   enb_8  outn  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMrp8n  bp8   enb_8  vcmref vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMrp8p  bp8   en_8   vcmref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XCbn8   bn8 vgn cap_cmim w=3.300u l=3.300u
-XMsn8n  bn8   en_8   outp  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMsn8p  bn8   enb_8  outp  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMrn8n  bn8   enb_8  vcmref vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMrn8p  bn8   en_8   vcmref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-* increment 9, 15.36 fF
-XCbp9   bp9 vgp cap_cmim w=3.150u l=3.150u
-XMsp9n  bp9   en_9   outn  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMsp9p  bp9   enb_9  outn  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMrp9n  bp9   enb_9  vcmref vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMrp9p  bp9   en_9   vcmref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XCbn9   bn9 vgn cap_cmim w=3.150u l=3.150u
-XMsn9n  bn9   en_9   outp  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMsn9p  bn9   enb_9  outp  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMrn9n  bn9   enb_9  vcmref vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMrn9p  bn9   en_9   vcmref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-* increment 10, 14.01 fF
-XCbp10  bp10 vgp cap_cmim w=3.005u l=3.005u
-XMsp10n  bp10  en_10  outn  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMsp10p  bp10  enb_10 outn  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMrp10n  bp10  enb_10 vcmref vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMrp10p  bp10  en_10  vcmref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XCbn10  bn10 vgn cap_cmim w=3.005u l=3.005u
-XMsn10n  bn10  en_10  outp  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMsn10p  bn10  enb_10 outp  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMrn10n  bn10  enb_10 vcmref vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMrn10p  bn10  en_10  vcmref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-* increment 11, 12.78 fF
-XCbp11  bp11 vgp cap_cmim w=2.865u l=2.865u
-XMsp11n  bp11  en_11  outn  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMsp11p  bp11  enb_11 outn  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMrp11n  bp11  enb_11 vcmref vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMrp11p  bp11  en_11  vcmref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XCbn11  bn11 vgn cap_cmim w=2.865u l=2.865u
-XMsn11n  bn11  en_11  outp  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMsn11p  bn11  enb_11 outp  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMrn11n  bn11  enb_11 vcmref vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMrn11p  bn11  en_11  vcmref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-* increment 12, 11.65 fF
-XCbp12  bp12 vgp cap_cmim w=2.735u l=2.735u
-XMsp12n  bp12  en_12  outn  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMsp12p  bp12  enb_12 outn  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMrp12n  bp12  enb_12 vcmref vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMrp12p  bp12  en_12  vcmref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XCbn12  bn12 vgn cap_cmim w=2.735u l=2.735u
-XMsn12n  bn12  en_12  outp  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMsn12p  bn12  enb_12 outp  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMrn12n  bn12  enb_12 vcmref vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMrn12p  bn12  en_12  vcmref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-* increment 13, 10.63 fF
-XCbp13  bp13 vgp cap_cmim w=2.610u l=2.610u
-XMsp13n  bp13  en_13  outn  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMsp13p  bp13  enb_13 outn  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMrp13n  bp13  enb_13 vcmref vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMrp13p  bp13  en_13  vcmref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XCbn13  bn13 vgn cap_cmim w=2.610u l=2.610u
-XMsn13n  bn13  en_13  outp  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMsn13p  bn13  enb_13 outp  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMrn13n  bn13  enb_13 vcmref vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMrn13p  bn13  en_13  vcmref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-* increment 14, 9.69 fF
-XCbp14  bp14 vgp cap_cmim w=2.490u l=2.490u
-XMsp14n  bp14  en_14  outn  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMsp14p  bp14  enb_14 outn  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMrp14n  bp14  enb_14 vcmref vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMrp14p  bp14  en_14  vcmref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XCbn14  bn14 vgn cap_cmim w=2.490u l=2.490u
-XMsn14n  bn14  en_14  outp  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMsn14p  bn14  enb_14 outp  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMrn14n  bn14  enb_14 vcmref vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMrn14p  bn14  en_14  vcmref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+* Increment k is Cf2(k) - Cf2(k+1) with Cf2(GC) = 400 fF / 1.0965^GC.
+Xincrement0   vdd vss vgp vgn outp outn vcmref en_0  enb_0   stage2_increment side=4.790u   ; 35.20 fF
+Xincrement1   vdd vss vgp vgn outp outn vcmref en_1  enb_1   stage2_increment side=4.575u   ; 32.10 fF
+Xincrement2   vdd vss vgp vgn outp outn vcmref en_2  enb_2   stage2_increment side=4.365u   ; 29.28 fF
+Xincrement3   vdd vss vgp vgn outp outn vcmref en_3  enb_3   stage2_increment side=4.165u   ; 26.70 fF
+Xincrement4   vdd vss vgp vgn outp outn vcmref en_4  enb_4   stage2_increment side=3.975u   ; 24.35 fF
+Xincrement5   vdd vss vgp vgn outp outn vcmref en_5  enb_5   stage2_increment side=3.795u   ; 22.21 fF
+Xincrement6   vdd vss vgp vgn outp outn vcmref en_6  enb_6   stage2_increment side=3.620u   ; 20.25 fF
+Xincrement7   vdd vss vgp vgn outp outn vcmref en_7  enb_7   stage2_increment side=3.455u   ; 18.47 fF
+Xincrement8   vdd vss vgp vgn outp outn vcmref en_8  enb_8   stage2_increment side=3.300u   ; 16.85 fF
+Xincrement9   vdd vss vgp vgn outp outn vcmref en_9  enb_9   stage2_increment side=3.150u   ; 15.36 fF
+Xincrement10  vdd vss vgp vgn outp outn vcmref en_10 enb_10  stage2_increment side=3.005u   ; 14.01 fF
+Xincrement11  vdd vss vgp vgn outp outn vcmref en_11 enb_11  stage2_increment side=2.865u   ; 12.78 fF
+Xincrement12  vdd vss vgp vgn outp outn vcmref en_12 enb_12  stage2_increment side=2.735u   ; 11.65 fF
+Xincrement13  vdd vss vgp vgn outp outn vcmref en_13 enb_13  stage2_increment side=2.610u   ; 10.63 fF
+Xincrement14  vdd vss vgp vgn outp outn vcmref en_14 enb_14  stage2_increment side=2.490u   ;  9.69 fF
 
 * ---------------------------------------------------------------- level-shifted DC loop
 * The followers drop the 0.35 V output level by one VGS, so the hv input
@@ -260,6 +106,33 @@ XCwgp   gatep vss  cparasitic c=5f                              ; estimate, driv
 XCwgn   gaten vss  cparasitic c=5f
 
 .ends pga_stage2
+
+* -----------------------------------------------------------------------------
+* stage2_increment    one switched step of the feedback bank
+* -----------------------------------------------------------------------------
+
+* One plate stays on the virtual ground, and the other goes to the opposite
+* output when en is high or is parked on vcmref. Every plate on a virtual
+* ground is the bottom plate (MINUS), because the kit's 55 mOhm top-plate
+* resistor on a TOhm node leaves the DC matrix singular in double precision.
+
+.subckt stage2_increment vdd vss vgp vgn outp outn vcmref en enb side=2.49u
+
+* ---------------------------------------------------------------- p side
+XCbp    bp    vgp    cap_cmim w={side} l={side}
+XMspn   bp    en     outn   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMspp   bp    enb    outn   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMrpn   bp    enb    vcmref vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMrpp   bp    en     vcmref vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* ---------------------------------------------------------------- n side
+XCbn    bn    vgn    cap_cmim w={side} l={side}
+XMsnn   bn    en     outp   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMsnp   bn    enb    outp   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMrnn   bn    enb    vcmref vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMrnp   bn    en     vcmref vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+.ends stage2_increment
 
 * -----------------------------------------------------------------------------
 * stage2_ota    two-stage Miller OTA with resistive common-mode sense
@@ -315,9 +188,12 @@ XRsp2   sp    cms   vss   rhigh w=0.5u l=368u
 XRsn1   outn  sn    vss   rhigh w=0.5u l=368u
 XRsn2   sn    cms   vss   rhigh w=0.5u l=368u
 
+* The sense pair runs at gm/ID 15 rather than 25, which halves the loop gain.
+* At gm/ID 25 the loop crossed at 245 kHz for GC = 0, where the lag of the
+* divider and the cmc mirror left 47 deg at fast_hot.
 XMta    ta    vbp   vdd   vdd   sg13_lv_pmos w=4u   l=4u  ng=2     ; two units
-XMa1    cmc   cms   ta    ta    sg13_lv_pmos w=4u   l=4u  ng=2     ; gm/ID 25 at 47 nA/um, VSG 0.45 V at slow_cold
-XMa2    cmr   vcm   ta    ta    sg13_lv_pmos w=4u   l=4u  ng=2
+XMa1    cmc   cms   ta    ta    sg13_lv_pmos w=1u   l=4u  ng=1     ; gm/ID 15 at 190 nA/um, VSG 0.52 V at slow_cold
+XMa2    cmr   vcm   ta    ta    sg13_lv_pmos w=1u   l=4u  ng=1
 XMd1    cmc   cmc   vss   vss   sg13_lv_nmos w=2u   l=4u  ng=2
 XMd2    cmr   cmr   vss   vss   sg13_lv_nmos w=2u   l=4u  ng=2
 
