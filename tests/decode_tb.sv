@@ -15,10 +15,32 @@ module decode_tb;
     logic        test_en, test_en_b, wup;
     logic        rst, tm_late, change;
     logic [3:0]  gc_late;
+    integer      leads_ns [3] = '{10, 100, 1000};
     integer      failures = 0;
     integer      vectors  = 0;
 
+    // reset block model for the late-change cases
+    localparam integer LATE_NS  = 1000;
+    localparam integer PULSE_NS = 50000;
+    logic        follow   = 1'b0;
+    integer      timer_ns = PULSE_NS;
+    logic        wup_in_pulse = 1'b0;
+
     decode dut (.*);
+
+    // late copies, one per bit, as the starved inverters give them
+    for (genvar b = 0; b < 4; b++) begin : late_copy
+        always @(gc[b]) if (follow) gc_late[b] <= #(LATE_NS) gc[b];
+    end
+    always @(tm) if (follow) tm_late <= #(LATE_NS) tm;
+
+    // timer held at its start while a change is flagged
+    always #1 if (follow) begin
+        if (rst && wup !== 1'b0) wup_in_pulse = 1'b1;
+        if (change === 1'b1)          timer_ns = 0;
+        else if (timer_ns < PULSE_NS) timer_ns++;
+        rst = (timer_ns < PULSE_NS);
+    end
 
     task automatic check(input logic condition, input string what);
         if (condition !== 1'b1) begin
@@ -88,6 +110,39 @@ module decode_tb;
             end
             #1;
         end
+
+        // a second change just before the release restarts the pulse
+        gc       = 4'd8;
+        gc_late  = 4'd8;
+        tm       = 1'b0;
+        tm_late  = 1'b0;
+        cmp_pos  = 1'b1;
+        cmp_neg  = 1'b0;
+        rst      = 1'b0;
+        #10;
+        follow   = 1'b1;
+        foreach (leads_ns[i]) begin
+            integer   second;
+            integer   pulse;
+            gc[0] = ~gc[0];
+            #(LATE_NS + PULSE_NS - leads_ns[i]);
+            check(rst === 1'b1, "pulse running before the second change");
+            gc[i + 1] = ~gc[i + 1];
+            second = $time;
+            wait (rst === 1'b0);
+            pulse = $time - second;
+            vectors++;
+            // the timer model ticks on a 1 ns grid
+            if (pulse < LATE_NS + PULSE_NS - 1) begin
+                failures++;
+                $display("FAIL restart: change %0d ns before the release, pulse %0d ns after it",
+                         leads_ns[i], pulse);
+            end
+            #(2 * LATE_NS);
+        end
+        check(wup_in_pulse === 1'b0, "wup in a restarted pulse");
+        follow = 1'b0;
+
         $display("decode_tb: %0d vectors, %0d failures", vectors, failures);
         if (failures == 0) $display("PASS");
         $finish;
