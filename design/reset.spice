@@ -76,15 +76,17 @@ XCtimer timer  vss    cap_cmim w=36u l=36u
 * (reset charge and rst coupling into the virtual grounds) is stored on
 * Cin2 while stage 2 is still in reset. No feedback from either output goes
 * to the timer, because a pull-up that snapped the timer to VDD at the
-* release stopped the chain transient there.
+* release stopped the chain transient there. The change flag also drives
+* both outputs directly, because a change a few ns before the release
+* otherwise let rst fall for a few ns while the timer was being cleared.
 XMon1   running1 timer vss   vss    sg13_lv_nmos w=1.2u l=2u ng=1    ; trip near 0.35 V
 XMop1   running1 timer vdd   vdd    sg13_lv_pmos w=0.3u l=2u ng=1
-Xout11  rst1_b running1 vdd vss sg13g2_inv_1
+Xout11  rst1_b running1 change vdd vss sg13g2_nor2_1
 Xout12  rst1   rst1_b   vdd vss sg13g2_inv_2
 
 XMon2   running2 timer vss   vss    sg13_lv_nmos w=0.3u l=2u ng=1    ; trip near VDD/2
 XMop2   running2 timer vdd   vdd    sg13_lv_pmos w=0.6u l=2u ng=1
-Xout21  rst2_b running2 vdd vss sg13g2_inv_1
+Xout21  rst2_b running2 change vdd vss sg13g2_nor2_1
 Xout22  rst2   rst2_b   vdd vss sg13g2_inv_2
 
 .ends reset

@@ -34,12 +34,12 @@ module decode_tb;
     end
     always @(tm) if (follow) tm_late <= #(LATE_NS) tm;
 
-    // timer held at its start while a change is flagged
+    // timer held at its start while a change is flagged, which also holds rst
     always #1 if (follow) begin
         if (rst && wup !== 1'b0) wup_in_pulse = 1'b1;
         if (change === 1'b1)          timer_ns = 0;
         else if (timer_ns < PULSE_NS) timer_ns++;
-        rst = (timer_ns < PULSE_NS);
+        rst = (change === 1'b1) || (timer_ns < PULSE_NS);
     end
 
     task automatic check(input logic condition, input string what);
