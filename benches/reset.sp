@@ -29,9 +29,10 @@ Xcode      vdd_code 0 vref_code gc0_code gc1_code 0 gc3_code tm_code vdd_code rs
 
 * Backward Euler. With second-order Gear the steps where a late code copy
 * or the timer crosses an inverter's threshold failed Newton down to the
-* least step, at slow_cold and at fast_hot. The truncation tolerance is four
-* times the default, as in the power-up benches.
-.option maxord=1 trtol=30
+* least step, at slow_cold and at fast_hot. The truncation tolerance stays
+* at its default, because at 30 the run stopped with too small a step at
+* 342 us at slow_cold.
+.option maxord=1
 
 .control
 save v(rst_fast) v(rst_code) v(rst1_code) v(wup_code) i(v.xcode.vsense)

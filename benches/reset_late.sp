@@ -24,9 +24,8 @@ Xlate vdd 0 vref gc0 gc1 gc2 gc3 0 vdd rst1 rst wup fixture
 
 .csparam vdd_v = {vdd}
 
-* Backward Euler, as in reset.sp. The truncation tolerance stays at its
-* default, because at 30 the run stopped with too small a step at slow_cold
-* and fast_hot.
+* Backward Euler at the default truncation tolerance, as in reset.sp. At 30
+* this run too stopped with too small a step at slow_cold and fast_hot.
 .option maxord=1
 
 .control

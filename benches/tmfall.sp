@@ -65,8 +65,10 @@ let pulse_us = (release - tstep_s) * 1e6
 * ---------------------------------------------------------------- drift after the release
 let last = time[length(time) - 1]
 let window_end = release + 0.3
+* A stopped run's window ends 1 us before its last point, which printed with
+* six digits can lie past the data.
 if last < window_end
-  let window_end = last
+  let window_end = last - 1u
 end
 let window_ms = (window_end - release) * 1e3
 let diff = v(x1.outp) - v(x1.outn)
