@@ -305,3 +305,81 @@ the revised plan was built, and are kept here because they change the plan.
        test path's floating plates are bottom plates, and the signoff
        options set pivtol = 1e-20.
      - every chain bench's operating point (no 'Transient op started').
+   * - 24
+     - Without a reset, a 1 ms supply ramp at tt and fast_hot leaves stage 2's
+       outputs 0.26 V apart and WUP high from the end of the ramp until a
+       burst clears it. In silence the TOhm time constants would hold it for
+       seconds.
+     - serious
+     - The reset block is in the chain. Its power-up release waits for the
+       headroom replica and about 1 ms more, and releases stage 1 ahead of
+       stage 2.
+     - rows powerup_wake and powerup_quiet (1 ms ramp) and
+       powerup_wake_fast_ramp and powerup_quiet_fast_ramp (1 us ramp) at
+       every corner.
+   * - 25
+     - With the test capacitors' top plates on the follower gates, the
+       kit's 18 S top-plate stamp sits on a node group of fS, and the
+       follower bench at ss, 1.32 V, -40 C falls back to a transient
+       operating point.
+     - serious
+     - Every top plate is on a driven node (TINJ's switch or VSS). A stack
+       of four thick-oxide switches, closed in test mode, joins each gate to
+       its bottom plates, and each plate has four feedback pseudo-resistors
+       in series to VSS. The chain fixture starts Newton from the bias,
+       stage 1, plate and reset levels (design failures, section 6).
+     - every chain bench's operating point at every corner and sample
+       (tools/op_check.py), and the follower bench in make crossings.
+   * - 26
+     - stability_cmfb is 47.3 deg at fast_hot and 48.0 deg at a crossing,
+       the thinnest margin in the design.
+     - minor
+     - Stage 2's common-mode sense pair runs at gm/ID 15 instead of 25,
+       which halves the common-mode loop gain and moves its crossover from
+       245 to 165 kHz.
+     - stability bench (pm_cmfb1_deg and pm_cmfb2_deg) at every corner and
+       in make crossings, at least 55 deg.
+   * - 27
+     - Trips read on 450 us ramps carry about 0.6 dB of regeneration delay
+       at RC = 0, so part of the threshold figure is the bench's.
+     - minor
+     - TRIPFIX
+     - threshold bench (bench_error_db), rows threshold_error and
+       threshold_mismatch.
+   * - 28
+     - A PMOS gate-biased pseudo-resistor would need its gate 0.25 to
+       0.48 V below VSS at slow_cold.
+     - serious
+     - Met by finding 22: hv NMOS pairs with the gate one replica VGS above
+       the middle node.
+     - feedback_resistance_min and feedback_resistance_max.
+   * - 29
+     - When TM falls during a tone, the MICP injection plate is left up to
+       the tone's peak off its level and relaxes over seconds, which the
+       stages' high-pass filters turn into tens of mV at the PGA output.
+     - serious
+     - The injection plate returns to VSS through its hold switch as TM
+       falls, and the gate links open only on TM's late copy, about 1 us
+       later and inside the reset pulse. Each plate's DC path goes to VSS,
+       the level it holds in test mode.
+     - tmfall bench (row tmfall_output), tmstep bench (row tmstep_output).
+       TMFALLSTATE
+   * - 30
+     - A plate path of 1 pS per plate raises the gate corner from 0.2 to
+       0.55 Hz and the noise by about 2.7 uVrms; above about 2.5 pS the
+       corner passes 1 Hz.
+     - minor
+     - Each plate sees PLATERANGE over the corners, stack leakage included,
+       and the gate sees the path only through the off stack.
+     - follower bench (rows plate_conductance_min and
+       plate_conductance_max, bias_corner), noise bench.
+   * - 31
+     - A change late in a pulse is absorbed by a copy taken at the end of
+       that pulse.
+     - minor
+     - The change flag compares every bit with its late copy and holds the
+       timer at its start, and it also holds rst1 and rst2 directly, because
+       at fast_hot a change 4 ns before a release let rst fall 3.2 ns after
+       the change.
+     - decode testbench and reset_late bench (rows reset_pulse_late_10ns,
+       reset_pulse_late_100ns and reset_pulse_late_1us).
