@@ -1,26 +1,29 @@
-rising and falling trips of both window comparators at every threshold code, referred to the follower gates with the chain's gain and output offset
+rising and falling trips of both window comparators at every threshold code, read on ramps at four rates
 
 * -----------------------------------------------------------------------------
 * threshold_trips.sp    comparator DC trips over RC
 * -----------------------------------------------------------------------------
-* tools/threshold.py sets the chain figures below from threshold_chain.sp.
+* tools/threshold.py extrapolates the readings to zero ramp rate and refers
+* them to the follower gates with the chain's gain and output offset.
 
-.param offset_0  = 0
-.param offset_15 = 0
-.param gain_0    = 100
-.param gain_15   = 398.1
-.param offset_step = 0
-.param slot   = 1m
-.param x_low  = 0.75
-.param x_high = 1.3
+* x moves at rate * m VTH per second (m = 8, 4, 2, 1), and at m = 1 a trip
+* reads about 0.06 VTH late at RC = 0. The wide window runs from x_low to
+* x_high. A window set from readings reaches margin or guard beyond them.
+.param rate   = 1.2222e3
+.param x_low  = 0.7
+.param x_high = 1.45
+.param margin = 0.01
+.param guard  = 0.03
+.param lead   = 20u
+.param move   = 5u
 
 * ---------------------------------------------------------------- comparator side
 * The ladder, tap mux, comparators and decode logic, with the PGA outputs
 * replaced by sources at VCMREF +- x VTH(code)/2 behind 10 kOhm, with the
 * chain's wire loads. comp_neg gets its own pair of the opposite sign, so
 * both comparators trip at x = +1.
-* Each code has its own transient, in which x ramps from x_low to x_high and
-* back. The code is set between transients, because a code step inside one
+* Each code has its own transients, in which x ramps up and down at each
+* rate. The code is set between transients, because a code step inside one
 * stopped the run with a too small time step at the tap mux.
 Vdd_t      vdd_t   0      {vdd}
 Vref_t     vref    0      {vref}
@@ -29,7 +32,7 @@ Vrc1_t     rc1_t   0      0
 Vrc2_t     rc2_t   0      0
 Vrc3_t     rc3_t   0      0
 Bcode_t    code_t  0      V = (v(rc0_t) + 2 * v(rc1_t) + 4 * v(rc2_t) + 8 * v(rc3_t)) / {vdd}
-Vx_t       x_t     0      pwl(0 0 {0.05*slot} {x_low} {0.5*slot} {x_high} {0.95*slot} {x_low} {slot} 0)
+Vx_t       x_t     0      pwl(0 0 1u 0)
 Bp_t       srcp_t  0      V = {7*vref/18} + 0.5 * v(x_t) * 0.080 * pow(5, v(code_t)/15) * {vref/0.9}
 Bn_t       srcn_t  0      V = {7*vref/18} - 0.5 * v(x_t) * 0.080 * pow(5, v(code_t)/15) * {vref/0.9}
 Bnp_t      srcnp_t 0      V = {7*vref/18} - 0.5 * v(x_t) * 0.080 * pow(5, v(code_t)/15) * {vref/0.9}
@@ -70,27 +73,46 @@ Xdecode_t  0 0 0 0 rc0_t rc1_t rc2_t rc3_t 0 0 0 0 0 0 0 0 pos_t neg_t
 .nodeset v(vbp_t)={vdd - 0.43}
 .nodeset v(vbn_t)=0.27
 
+* A looser truncation limit than the default of 7 takes fewer steps at the
+* comparator edges. At tt it moves the extrapolated rising trips by less
+* than 0.002 dB and the falling ones by less than 0.01 dB.
+.option trtol=10
+
 .csparam vref_v = {vref}
 .csparam vdd_v = {vdd}
-.csparam offset_0 = {offset_0}
-.csparam offset_15 = {offset_15}
-.csparam gain_0 = {gain_0}
-.csparam gain_15 = {gain_15}
-.csparam offset_step = {offset_step}
-.csparam slot_s = {slot}
+.csparam rate_v = {rate}
+.csparam x_low_v = {x_low}
+.csparam x_high_v = {x_high}
+.csparam margin_v = {margin}
+.csparam guard_v = {guard}
+.csparam lead_s = {lead}
+.csparam move_s = {move}
 
 .control
-set error_db = 0
-set gainstep_error_db = 0
-set cmp_error_db = 0
-set hysteresis_max_mv = 0
+let half = vdd_v / 2
+echo "vref_v = $&vref_v"
 
-* ---------------------------------------------------------------- trips per code
-* The ramps take 450 us each way, at steps of at most 2 us as in the chain
-* benches, since at 5 us the falling edges of RC = 12 to 15 stopped with a
-* too small time step at slow_cold. The rising trip is the lowest x with the
-* output high on the way up, the falling trip the lowest x still high on the
-* way down, and a comparator that never rises reads x = 10.
+* ---------------------------------------------------------------- triangles
+* Triangle k (0 to 3) runs at m = 8, 4, 2, 1 from lo_w[k] up to hi_w[k] and
+* back. Its readings are kept for the next code, whose windows they set.
+let m_k = vector(4)
+let m_k = 2 ^ (3 - m_k)
+let lo_w = vector(4) * 0 + x_low_v
+let hi_w = vector(4) * 0 + x_high_v
+let t_up = vector(4)
+let t_top = vector(4)
+let t_end = vector(4)
+let rise_pos = vector(4) * 0 + 10
+let rise_neg = vector(4) * 0 + 10
+let fall_pos = vector(4) * 0 + 10
+let fall_neg = vector(4) * 0 + 10
+set predicted = 0
+
+* ---------------------------------------------------------------- readings per code
+* Each reading is x where a comparator output crosses VDD/2 on the way up
+* (rise) or down (fall) of one triangle. Steps are at most 2 us as in the
+* chain benches, since at 5 us the falling edges of RC = 12 to 15 stopped
+* with a too small time step at slow_cold. A missing edge reads x = 10.
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let bit0 = $code - 2 * floor($code / 2)
   let bit1 = floor($code / 2) - 2 * floor($code / 4)
@@ -104,62 +126,111 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter Vrc1_t dc = $&level1
   alter Vrc2_t dc = $&level2
   alter Vrc3_t dc = $&level3
-  tran 1u $&slot_s 0 2u
 
-  let half = vdd_v / 2
-  let pos_high = v(pos_t) gt half
-  let neg_high = v(neg_t) gt half
-  let up = (time ge 0.05 * slot_s) * (time le 0.5 * slot_s)
-  let down = (time gt 0.5 * slot_s) * (time le 0.95 * slot_s)
-  let vth = 0.080 * 5^($code/15) * vref_v / 0.9
+* One transient holds all four triangles in windows around the previous
+* code's readings. The first code, and any code with an edge outside its
+* window, takes two: m = 8 and 4 over the wide window, then m = 2 and 1 in
+* the window those readings bound.
+  set done = 0
+  foreach stage 1 2 3
+    set run = 0
+    if $stage eq 1
+      if $predicted eq 1
+        set run = 1
+        set triangles = ( 0 1 2 3 )
+        let falls = (fall_pos + fall_neg - abs(fall_pos - fall_neg)) / 2
+        let rises = (rise_pos + rise_neg + abs(rise_pos - rise_neg)) / 2
+        let const.lo_w = falls - guard_v
+        let const.hi_w = rises + guard_v
+      end
+    end
+    if $stage eq 2
+      if $done eq 0
+        set run = 1
+        set triangles = ( 0 1 )
+        let const.lo_w = vector(4) * 0 + x_low_v
+        let const.hi_w = vector(4) * 0 + x_high_v
+      end
+    end
 
-  let x_pos = vecmin(v(x_t) + 10 * (1 - pos_high * up))
-  let x_neg = vecmin(v(x_t) + 10 * (1 - neg_high * up))
-  let x_pos_fall = vecmin(v(x_t) + 10 * (1 - pos_high * down))
-  let x_neg_fall = vecmin(v(x_t) + 10 * (1 - neg_high * down))
-  let trip = x_pos * vth
-  let trip_neg = -x_neg * vth
-  let trip_mv = trip * 1000
-  let trip_neg_mv = trip_neg * 1000
-  let trip_fall_mv = x_pos_fall * vth * 1000
-  let trip_neg_fall_mv = -x_neg_fall * vth * 1000
-  echo "trip_mv_rc$code = $&trip_mv"
-  echo "trip_neg_mv_rc$code = $&trip_neg_mv"
-  echo "trip_fall_mv_rc$code = $&trip_fall_mv"
-  echo "trip_neg_fall_mv_rc$code = $&trip_neg_fall_mv"
+* The slow pair starts below every falling reading at m = 2 and turns above
+* every rising one. Each is estimated from the readings at m = 8 and 4 as if
+* the delay grew in proportion to the rate, which puts it on the safe side
+* for the slower growth seen in the comparator.
+    if $stage eq 3
+      if $done eq 0
+        set run = 1
+        set triangles = ( 2 3 )
+        let fall_pos_next = fall_pos[1] - (fall_pos[0] - fall_pos[1]) / 2
+        let fall_neg_next = fall_neg[1] - (fall_neg[0] - fall_neg[1]) / 2
+        let rise_pos_next = rise_pos[1] - (rise_pos[0] - rise_pos[1]) / 2
+        let rise_neg_next = rise_neg[1] - (rise_neg[0] - rise_neg[1]) / 2
+        let lo_next = min(fall_pos_next, fall_neg_next) - margin_v
+        let hi_next = max(rise_pos_next, rise_neg_next) + margin_v
+        let lo_next = max(lo_next, x_low_v)
+        let hi_next = min(hi_next, x_high_v)
+        if lo_next < hi_next
+          let const.lo_w = vector(4) * 0 + lo_next
+          let const.hi_w = vector(4) * 0 + hi_next
+        end
+      end
+    end
 
-  let hysteresis_pos = (x_pos - x_pos_fall) * vth * 1000
-  let hysteresis_neg = (x_neg - x_neg_fall) * vth * 1000
-  if hysteresis_pos > $hysteresis_max_mv
-    set hysteresis_max_mv = $&hysteresis_pos
-  end
-  if hysteresis_neg > $hysteresis_max_mv
-    set hysteresis_max_mv = $&hysteresis_neg
+    if $run eq 1
+* the clamp keeps a predicted window inside the wide one
+      let const.lo_w = (lo_w + x_low_v + abs(lo_w - x_low_v)) / 2
+      let const.hi_w = (hi_w + x_high_v - abs(hi_w - x_high_v)) / 2
+      let t = lead_s
+      set points = ( 0 0 )
+      foreach k $triangles
+        if t > lead_s
+          let t = t + move_s
+        end
+        let lo = lo_w[$k]
+        let hi = hi_w[$k]
+        let const.t_up[$k] = t
+        set points = ( $points "$&t" "$&lo" )
+        let t = t + (hi - lo) / (rate_v * m_k[$k])
+        let const.t_top[$k] = t
+        set points = ( $points "$&t" "$&hi" )
+        let t = t + (hi - lo) / (rate_v * m_k[$k])
+        let const.t_end[$k] = t
+        set points = ( $points "$&t" "$&lo" )
+      end
+      compose ramp values $points
+      alter @vx_t[pwl] = ramp
+      tran 1u $&t 0 2u
+
+      foreach k $triangles
+        let up_from = t_up[$k]
+        let down_from = t_top[$k]
+        let down_to = t_end[$k]
+        foreach side pos neg
+          let x_rise = 10
+          let x_fall = 10
+          meas tran x_rise find v(x_t) when v({$side}_t)=$&half rise=1 from=$&up_from to=$&down_from
+          meas tran x_fall find v(x_t) when v({$side}_t)=$&half fall=1 from=$&down_from to=$&down_to
+          let const.rise_{$side}[$k] = x_rise
+          let const.fall_{$side}[$k] = x_fall
+        end
+      end
+      let worst = vecmax(rise_pos + rise_neg + fall_pos + fall_neg)
+      if worst < 4 * x_high_v
+        set done = 1
+      end
+    end
   end
 
-  let e_cmp = max(abs(db(x_pos)), abs(db(x_neg)))
-  if e_cmp > $cmp_error_db
-    set cmp_error_db = $&e_cmp
+  foreach k 0 1 2 3
+    let m = m_k[$k]
+    foreach side pos neg
+      let x_rise = rise_{$side}[$k]
+      let x_fall = fall_{$side}[$k]
+      echo "x_rise_{$side}_rc{$code}_m$&m = $&x_rise"
+      echo "x_fall_{$side}_rc{$code}_m$&m = $&x_fall"
+    end
   end
-  let e_0 = max(abs(db((trip - (offset_0)) / gain_0 / (vth / 10^(40/20)))), abs(db((-trip_neg + (offset_0)) / gain_0 / (vth / 10^(40/20)))))
-  let e_15 = max(abs(db((trip - (offset_15)) / gain_15 / (vth / 10^(52/20)))), abs(db((-trip_neg + (offset_15)) / gain_15 / (vth / 10^(52/20)))))
-  if e_0 > $error_db
-    set error_db = $&e_0
-  end
-  if e_15 > $error_db
-    set error_db = $&e_15
-  end
-
-* GC = 15 with the output offset left by a gain step's reset pulse
-  let e_step = max(abs(db((trip - (offset_step)) / gain_15 / (vth / 10^(52/20)))), abs(db((-trip_neg + (offset_step)) / gain_15 / (vth / 10^(52/20)))))
-  if e_step > $gainstep_error_db
-    set gainstep_error_db = $&e_step
-  end
+  set predicted = $done
 end
-
-echo "hysteresis_max_mv = $hysteresis_max_mv"
-echo "cmp_error_db = $cmp_error_db"
-echo "error_db = $error_db"
-echo "gainstep_error_db = $gainstep_error_db"
 .endc
 .end

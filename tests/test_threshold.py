@@ -2,6 +2,7 @@
 # test_threshold.py    tests of the threshold bench runner
 # -----------------------------------------------------------------------------
 
+import math
 import sys
 import unittest
 from pathlib import Path
@@ -49,19 +50,100 @@ class Figures(unittest.TestCase):
             threshold.figures("error_db = nan\n")
 
 
-class Parameters(unittest.TestCase):
-    DECK = "title\n.param offset_0  = 0\n.param gain_0    = 100\n"
+def power_law(x0, delay, power=0.6):
+    """Readings at rates 1, 2, 4 and 8 of a trip x0 read late by delay * rate**power."""
+    return {rate: x0 + delay * rate ** power for rate in threshold.RATES}
 
-    def test_values_replace_their_lines(self):
-        text = threshold.with_parameters(self.DECK, {"offset_0": -0.002, "gain_0": 99.5})
-        self.assertIn(".param offset_0 = -0.002\n", text)
-        self.assertIn(".param gain_0 = 99.5\n", text)
-        self.assertNotIn("= 100", text)
 
-    def test_absent_parameter_fails(self):
+def trips_log(rise=1.0, fall=0.96, delay=0.06):
+    """A trips deck log with every reading on an exact power law."""
+    lines = ["vref_v = 0.9"]
+    for code in threshold.CODES:
+        for side in ("pos", "neg"):
+            for edge, x0, sign in (("rise", rise, 1), ("fall", fall, -1)):
+                for rate, value in power_law(x0, sign * delay).items():
+                    lines.append(f"x_{edge}_{side}_rc{code}_m{rate} = {value:.9g}")
+    return "\n".join(lines) + "\n"
+
+
+CHAIN = {"offset_0": 0.0, "offset_15": 0.0, "gain_0": 100.0, "gain_15": 10 ** (52 / 20),
+         "offset_step": 0.0}
+
+
+class ZeroRate(unittest.TestCase):
+    def test_power_law_limit(self):
+        for power in (0.4, 0.6, 1.0, 1.5):
+            readings = power_law(1.018, 0.058, power)
+            self.assertAlmostEqual(threshold.zero_rate(readings[1], readings[2], readings[4]),
+                                   1.018, places=9)
+
+    def test_falling_edge_limit(self):
+        readings = power_law(0.983, -0.031)
+        self.assertAlmostEqual(threshold.zero_rate(readings[1], readings[2], readings[4]),
+                               0.983, places=9)
+
+    def test_readings_that_do_not_converge_fail(self):
         with self.assertRaises(threshold.BenchError):
-            threshold.with_parameters(self.DECK, {"gain_15": 398.0})
+            threshold.zero_rate(1.05, 1.10, 1.12)
+        with self.assertRaises(threshold.BenchError):
+            threshold.zero_rate(1.05, 1.05, 1.07)
+        with self.assertRaises(threshold.BenchError):
+            threshold.zero_rate(1.07, 1.05, 1.10)
 
+
+class TripFigures(unittest.TestCase):
+    def figures(self, text, chain=CHAIN):
+        found = threshold.figures(text)
+        return threshold.trip_figures(threshold.ramp_readings(found), chain, found["vref_v"])
+
+    def test_nominal_trips_read_no_error(self):
+        out = self.figures(trips_log())
+        self.assertAlmostEqual(out["trip_mv_rc0"], 80.0, places=5)
+        self.assertAlmostEqual(out["trip_neg_mv_rc15"], -400.0, places=4)
+        self.assertAlmostEqual(out["trip_fall_mv_rc0"], 76.8, places=5)
+        self.assertAlmostEqual(out["error_db"], 0.0, places=6)
+        self.assertAlmostEqual(out["gainstep_error_db"], 0.0, places=6)
+        self.assertAlmostEqual(out["hysteresis_max_mv"], 16.0, places=4)
+        self.assertLess(out["bench_error_db"], 1e-6)
+
+    def test_known_trip_error(self):
+        out = self.figures(trips_log(rise=10 ** (0.5 / 20)))
+        self.assertAlmostEqual(out["error_db"], 0.5, places=6)
+        self.assertAlmostEqual(out["cmp_error_db"], 0.5, places=6)
+        rise_delay = 20 * math.log10(1 + 0.06 / 10 ** (0.5 / 20))
+        fall_delay = -20 * math.log10(1 - 0.06 / 0.96)
+        self.assertAlmostEqual(out["ramp_delay_db"], max(rise_delay, fall_delay), places=6)
+
+    def test_output_offset_moves_one_comparator_each_way(self):
+        chain = dict(CHAIN, offset_0=0.008)
+        out = self.figures(trips_log(), chain)
+        # 8 mV of offset against 80 mV at RC = 0, one side up and one down
+        self.assertAlmostEqual(out["error_db"], abs(20 * math.log10(0.9)), places=6)
+        self.assertAlmostEqual(out["gainstep_error_db"], 0.0, places=6)
+
+    def test_bench_error_from_a_bent_law(self):
+        readings = threshold.ramp_readings(threshold.figures(trips_log()))
+        readings[("rise", "pos", 3)][8] += 0.01
+        out = threshold.trip_figures(readings, CHAIN, 0.9)
+        self.assertGreater(out["bench_error_db"], 0.01)
+        self.assertAlmostEqual(out["error_db"], 0.0, places=6)
+
+    def test_missing_reading_fails(self):
+        text = trips_log().replace("x_fall_neg_rc7_m2", "x_fall_neg_rc7_m3")
+        with self.assertRaises(threshold.BenchError):
+            self.figures(text)
+
+    def test_missing_edge_fails(self):
+        lines = trips_log().splitlines()
+        lines = [line if not line.startswith("x_rise_pos_rc0_m1 ") else "x_rise_pos_rc0_m1 = 10"
+                 for line in lines]
+        with self.assertRaises(threshold.BenchError):
+            self.figures("\n".join(lines))
+
+    def test_garbled_reading_fails(self):
+        text = trips_log().replace("x_rise_neg_rc9_m4 = ", "x_rise_neg_rc9_m4 = 1.0.")
+        with self.assertRaises(threshold.BenchError):
+            self.figures(text)
 
 
 class StartingLevels(unittest.TestCase):

@@ -1,16 +1,18 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# threshold.py    threshold bench in two decks, chain and trips
+# threshold.py    threshold bench: chain, gain-step and trips decks
 # -----------------------------------------------------------------------------
-"""Run the threshold bench as two ngspice decks under signoff.
+"""Run the threshold bench as three ngspice decks under signoff.
 
 The chain deck gives the PGA gain and output offset at GC = 0 and 15, the
 gain-step deck the output offset just after the reset pulse of a step from
-GC = 0 to 15, and the trips deck finds the comparator trips with those
-figures set as parameters, so the trip ramps never solve the chain. Figures are printed as
+GC = 0 to 15, and the trips deck reads the comparator trips on ramps at four
+rates, so the trip ramps never solve the chain. Each trip is extrapolated to
+zero rate and referred to the follower gates here. Figures are printed as
 "name = value". Any failed or missing simulation exits non-zero.
 """
 
+import math
 import os
 import re
 import subprocess
@@ -24,6 +26,11 @@ STEP_FIGURES = ("offset_step_mv", "pulse_step_us")
 FALLBACK = "Transient op started"
 MISMATCH = re.compile(r"^(\.lib\s+\S+\s+\S+?)_mismatch\s*$", re.I | re.M)
 NODE = re.compile(r"^\s*([a-z0-9_.]+)\s+=\s+(\S+)\s*$", re.I)
+READING = re.compile(r"^x_(rise|fall)_(pos|neg)_rc(\d+)_m(\d+)$")
+CODES = range(16)
+RATES = (1, 2, 4, 8)
+MISSING_EDGE = 10
+GAIN_DB = {0: 40, 15: 52}
 
 
 class BenchError(Exception):
@@ -60,16 +67,6 @@ def inline(path, seen=()):
         else:
             lines.append(line)
     return "\n".join(lines)
-
-
-def with_parameters(text, values):
-    """Replace the .param lines of the named parameters."""
-    for name, value in values.items():
-        text, count = re.subn(rf"^\.param\s+{name}\s*=.*$", f".param {name} = {value:.9g}",
-                              text, flags=re.M)
-        if count != 1:
-            raise BenchError(f"parameter {name} is not set once in the trips deck")
-    return text
 
 
 def simulate(name, text, folder, header, netlist):
@@ -220,6 +217,110 @@ def chain_parameters(chain):
     }
 
 
+def ramp_readings(found):
+    """Readings of the trips deck by edge, comparator and code, each by rate."""
+    readings = {}
+    for name, value in found.items():
+        match = READING.match(name)
+        if match:
+            edge, side, code, rate = match[1], match[2], int(match[3]), int(match[4])
+            readings.setdefault((edge, side, code), {})[rate] = value
+    for code in CODES:
+        for side in ("pos", "neg"):
+            for edge in ("rise", "fall"):
+                found_rates = readings.get((edge, side, code), {})
+                for rate in RATES:
+                    if rate not in found_rates:
+                        raise BenchError(f"trips deck gave no x_{edge}_{side}_rc{code}_m{rate}")
+                    if found_rates[rate] >= MISSING_EDGE:
+                        raise BenchError(f"comparator {side} has no {edge} edge at RC = {code} "
+                                         f"on the ramp at {rate} times the base rate")
+    return readings
+
+
+def zero_rate(slow, middle, fast):
+    """Limit at zero rate of readings at rates 1, 2 and 4 of x0 + a * rate**p.
+
+    The delay past a trip grows as a power of the ramp rate, so the steps
+    between the readings form a geometric series with ratio 2**p.
+    """
+    first, second = middle - slow, fast - middle
+    if first == 0 or not 1 < second / first < 4:
+        raise BenchError(f"readings {slow:.6g}, {middle:.6g}, {fast:.6g} do not approach "
+                         "a limit as the rate falls")
+    return slow - first / (second / first - 1)
+
+
+def trips(readings):
+    """Each trip at zero rate, from rates 1, 2, 4 and again from 2, 4, 8."""
+    fine, coarse = {}, {}
+    for key, by_rate in readings.items():
+        fine[key] = zero_rate(by_rate[1], by_rate[2], by_rate[4])
+        coarse[key] = zero_rate(by_rate[2], by_rate[4], by_rate[8])
+    return fine, coarse
+
+
+def threshold_v(code, vref):
+    return 0.080 * 5 ** (code / 15) * vref / 0.9
+
+
+def input_errors_db(x, chain, vref):
+    """Signed errors of the rising trips referred to the follower gates.
+
+    Keys are (case, side, code), where case is the gain code or "step" for
+    GC = 15 with the offset left by a gain step.
+    """
+    cases = {0: ("offset_0", "gain_0", 0), 15: ("offset_15", "gain_15", 15),
+             "step": ("offset_step", "gain_15", 15)}
+    errors = {}
+    for code in CODES:
+        vth = threshold_v(code, vref)
+        for case, (offset, gain, gain_code) in cases.items():
+            nominal = vth / 10 ** (GAIN_DB[gain_code] / 20)
+            for side, sign in (("pos", 1), ("neg", -1)):
+                referred = (x[("rise", side, code)] * vth - sign * chain[offset]) / chain[gain]
+                if referred <= 0:
+                    raise BenchError(f"rising trip of comparator {side} at RC = {code} lies "
+                                     "below the output offset")
+                errors[(case, side, code)] = 20 * math.log10(referred / nominal)
+    return errors
+
+
+def trip_figures(readings, chain, vref):
+    """Printed figures of the trips deck."""
+    fine, coarse = trips(readings)
+    out = {}
+    for code in CODES:
+        vth_mv = threshold_v(code, vref) * 1000
+        out[f"trip_mv_rc{code}"] = fine[("rise", "pos", code)] * vth_mv
+        out[f"trip_neg_mv_rc{code}"] = -fine[("rise", "neg", code)] * vth_mv
+        out[f"trip_fall_mv_rc{code}"] = fine[("fall", "pos", code)] * vth_mv
+        out[f"trip_neg_fall_mv_rc{code}"] = -fine[("fall", "neg", code)] * vth_mv
+
+    out["hysteresis_max_mv"] = max(
+        (fine[("rise", side, code)] - fine[("fall", side, code)]) * threshold_v(code, vref) * 1000
+        for code in CODES for side in ("pos", "neg"))
+    out["cmp_error_db"] = max(abs(20 * math.log10(fine[("rise", side, code)]))
+                              for code in CODES for side in ("pos", "neg"))
+
+    errors = input_errors_db(fine, chain, vref)
+    errors_coarse = input_errors_db(coarse, chain, vref)
+    out["error_db"] = max(abs(value) for key, value in errors.items() if key[0] != "step")
+    out["gainstep_error_db"] = max(abs(value) for key, value in errors.items() if key[0] == "step")
+
+    # bench error, from the second extrapolation
+    # The fit on the faster rates carries more of the ramp's delay, so its
+    # distance from the fit on rates 1, 2 and 4 bounds the error of the latter.
+    spread = [abs(errors[key] - errors_coarse[key]) for key in errors if key[0] != "step"]
+    spread += [abs(20 * math.log10(coarse[key] / fine[key])) for key in fine if key[0] == "fall"]
+    out["bench_error_db"] = max(spread)
+    out["gainstep_bench_error_db"] = max(abs(errors[key] - errors_coarse[key])
+                                         for key in errors if key[0] == "step")
+    out["ramp_delay_db"] = max(abs(20 * math.log10(readings[key][1] / fine[key]))
+                               for key in fine)
+    return out
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -238,17 +339,18 @@ def main():
             chain = sample_chain(chain_text, nominal, folder, header, netlist)
             chain.update(gain_step(step_text, folder, header, netlist, "sample_levels_gc0.spice"))
         parameters = chain_parameters(chain)
-        trips_text = with_parameters(inline(ROOT / "benches/threshold_trips.sp"), parameters)
-        trips = simulate("trips", trips_start(trips_text, nominal, folder, header, netlist),
+        trips_text = inline(ROOT / "benches/threshold_trips.sp")
+        found = simulate("trips", trips_start(trips_text, nominal, folder, header, netlist),
                          folder, header, netlist)
-        if "error_db" not in trips:
-            raise BenchError("trips deck gave no error_db")
+        if "vref_v" not in found:
+            raise BenchError("trips deck gave no vref_v")
+        results = trip_figures(ramp_readings(found), parameters, found["vref_v"])
     except BenchError as error:
         print(f"threshold: {error}", file=sys.stderr)
         return 1
     for name in CHAIN_FIGURES + STEP_FIGURES:
         print(f"{name} = {chain[name]:.6g}")
-    for name, value in trips.items():
+    for name, value in results.items():
         print(f"{name} = {value:.6g}")
     return 0
 
