@@ -309,8 +309,8 @@ def trip_figures(readings, chain, vref):
     out["gainstep_error_db"] = max(abs(value) for key, value in errors.items() if key[0] == "step")
 
     # bench error, from the second extrapolation
-    # The fit on the faster rates carries more of the ramp's delay, so its
-    # distance from the fit on rates 1, 2 and 4 bounds the error of the latter.
+    # The fit on rates 2, 4 and 8 carries more of the ramp's delay than the
+    # one on 1, 2 and 4, so their distance is taken as the latter's error.
     spread = [abs(errors[key] - errors_coarse[key]) for key in errors if key[0] != "step"]
     spread += [abs(20 * math.log10(coarse[key] / fine[key])) for key in fine if key[0] == "fall"]
     out["bench_error_db"] = max(spread)
