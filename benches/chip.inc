@@ -84,9 +84,9 @@ Ratest atest 0  1meg
 * Starting levels for Newton only, released before the operating point is
 * solved. From zero, the first iterations throw the follower gates far off
 * their pseudo-resistors' fA range and the gates read NaN, so they start at
-* VSS, with the test path's plates and stacks, the bias lines start near their
-* levels and the reset block starts idle. Without these Newton and every
-* stepping failed at one corner or another. Stage 2's virtual grounds follow
+* VSS, with the test path's plates and stacks, and the bias lines start near
+* their levels. Without these Newton and every stepping failed at one corner
+* or another. Stage 2's virtual grounds follow
 * the shifters, about 0.12, 0.19 and 0.28 V over the corners.
 .param vg2_start = {0.19 + 0.75 * (vdd - 1.2)}
 .nodeset v(micp)=0
@@ -106,11 +106,6 @@ Ratest atest 0  1meg
 .nodeset v(x1.xtest.pn_2)=0
 .nodeset v(x1.xtest.pp_3)=0
 .nodeset v(x1.xtest.pn_3)=0
-.nodeset v(x1.xreset.timer)={vdd}
-.nodeset v(x1.xreset.settle)={vdd}
-.nodeset v(x1.rst1)=0
-.nodeset v(x1.rst2)=0
-.nodeset v(x1.change)=0
 .nodeset v(x1.vbp)={vdd - 0.4}
 .nodeset v(x1.vbn)=0.25
 .nodeset v(x1.vbpr)={vdd - 0.5}

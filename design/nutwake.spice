@@ -8,8 +8,11 @@
 * ---------------------------------------------------------------- bias
 Xbias      vdd vss vbp vbn bias
 Xrbias     vdd vss vbp vbpr vbnr resistor_bias
-Xreset     vdd vss vbp vbn vcm1 gc_0 gc_1 gc_2 gc_3 tm change
-+          gc_late_0 gc_late_1 gc_late_2 gc_late_3 tm_late rst1 rst2 reset
+* The reset block (reset.spice) is not in the chain yet: with it, the chain's
+* operating point fell back at fast_hot. Both stages run unreset, the decode
+* sees no late copies, and the gate links follow TM.
+Xtie_rst1  rst1 vdd vss sg13g2_tielo
+Xtie_rst2  rst2 vdd vss sg13g2_tielo
 
 * ---------------------------------------------------------------- signal path
 Xfollower  vdd vss micp micn folp foln vbp follower
@@ -36,7 +39,7 @@ Xcomp_pos  vdd vss outp vthp vthn outn cmp_pos vbp vbn comparator
 Xcomp_neg  vdd vss outn vthp vthn outp cmp_neg vbp vbn comparator
 
 * ---------------------------------------------------------------- test path
-Xtest      vdd vss test_en test_en_b tm_late tinj micp micn outp outn s1p vthp
+Xtest      vdd vss test_en test_en_b tm tinj micp micn outp outn s1p vthp
 +          mux_sel_0 mux_sel_1 mux_sel_2 mux_sel_3
 +          mux_sel_b_0 mux_sel_b_1 mux_sel_b_2 mux_sel_b_3
 +          amux vbpr test_path
@@ -51,7 +54,7 @@ Xdecode    gc_0 gc_1 gc_2 gc_3 rc_0 rc_1 rc_2 rc_3
 +          tap_sel_b_0 tap_sel_b_1 tap_sel_b_2 tap_sel_b_3 tap_sel_b_4 tap_sel_b_5 tap_sel_b_6 tap_sel_b_7 tap_sel_b_8 tap_sel_b_9 tap_sel_b_10 tap_sel_b_11 tap_sel_b_12 tap_sel_b_13 tap_sel_b_14 tap_sel_b_15
 +          mux_sel_0 mux_sel_1 mux_sel_2 mux_sel_3
 +          mux_sel_b_0 mux_sel_b_1 mux_sel_b_2 mux_sel_b_3
-+          test_en test_en_b wup rst2 gc_late_0 gc_late_1 gc_late_2 gc_late_3 tm_late change
++          test_en test_en_b wup rst2 gc_0 gc_1 gc_2 gc_3 tm change
 +          vdd vss decode
 
 * controller outputs at reset

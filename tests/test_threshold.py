@@ -39,6 +39,14 @@ class Figures(unittest.TestCase):
         with self.assertRaises(threshold.BenchError):
             threshold.chain_parameters(threshold.figures(LOG.replace("offset_step_mv", "offset_mv")))
 
+    def test_chain_without_step_needs_no_step_figures(self):
+        text = LOG.replace("offset_step_mv", "offset_mv").replace("pulse_step_us", "pulse_us")
+        parameters = threshold.chain_parameters(threshold.figures(text), step=False)
+        self.assertNotIn("offset_step", parameters)
+        with self.assertRaises(threshold.BenchError):
+            threshold.chain_parameters(threshold.figures(text.replace("gain_gc15", "gain_gc1")),
+                                       step=False)
+
     def test_missing_figure_fails(self):
         with self.assertRaises(threshold.BenchError):
             threshold.chain_parameters(threshold.figures(LOG.replace("gain_gc15", "gain_gc1")))
@@ -120,6 +128,13 @@ class TripFigures(unittest.TestCase):
         # 8 mV of offset against 80 mV at RC = 0, one side up and one down
         self.assertAlmostEqual(out["error_db"], abs(20 * math.log10(0.9)), places=6)
         self.assertAlmostEqual(out["gainstep_error_db"], 0.0, places=6)
+
+    def test_without_a_gain_step_only_its_figures_go(self):
+        chain = {key: value for key, value in CHAIN.items() if key != "offset_step"}
+        out = self.figures(trips_log(rise=10 ** (0.5 / 20)), chain)
+        self.assertAlmostEqual(out["error_db"], 0.5, places=6)
+        self.assertNotIn("gainstep_error_db", out)
+        self.assertNotIn("gainstep_bench_error_db", out)
 
     def test_bench_error_from_a_bent_law(self):
         readings = threshold.ramp_readings(threshold.figures(trips_log()))

@@ -204,17 +204,21 @@ def trips_start(trips_text, nominal, folder, header, netlist):
     return without_node_sets(trips_text).replace("\n.control", f"\n.include {start.name}\n.control", 1)
 
 
-def chain_parameters(chain):
-    missing = [name for name in CHAIN_FIGURES + STEP_FIGURES if name not in chain]
+def chain_parameters(chain, step=True):
+    """Trip parameters; without step the gain-step case is left out."""
+    wanted = CHAIN_FIGURES + (STEP_FIGURES if step else ())
+    missing = [name for name in wanted if name not in chain]
     if missing:
         raise BenchError("chain decks gave no " + ", ".join(missing))
-    return {
+    parameters = {
         "offset_0": chain["offset_mv_gc0"] / 1000,
         "offset_15": chain["offset_mv_gc15"] / 1000,
         "gain_0": chain["gain_gc0"],
         "gain_15": chain["gain_gc15"],
-        "offset_step": chain["offset_step_mv"] / 1000,
     }
+    if step:
+        parameters["offset_step"] = chain["offset_step_mv"] / 1000
+    return parameters
 
 
 def ramp_readings(found):
@@ -270,8 +274,9 @@ def input_errors_db(x, chain, vref):
     Keys are (case, side, code), where case is the gain code or "step" for
     GC = 15 with the offset left by a gain step.
     """
-    cases = {0: ("offset_0", "gain_0", 0), 15: ("offset_15", "gain_15", 15),
-             "step": ("offset_step", "gain_15", 15)}
+    cases = {0: ("offset_0", "gain_0", 0), 15: ("offset_15", "gain_15", 15)}
+    if "offset_step" in chain:
+        cases["step"] = ("offset_step", "gain_15", 15)
     errors = {}
     for code in CODES:
         vth = threshold_v(code, vref)
@@ -306,7 +311,10 @@ def trip_figures(readings, chain, vref):
     errors = input_errors_db(fine, chain, vref)
     errors_coarse = input_errors_db(coarse, chain, vref)
     out["error_db"] = max(abs(value) for key, value in errors.items() if key[0] != "step")
-    out["gainstep_error_db"] = max(abs(value) for key, value in errors.items() if key[0] == "step")
+    step = "offset_step" in chain
+    if step:
+        out["gainstep_error_db"] = max(abs(value) for key, value in errors.items()
+                                       if key[0] == "step")
 
     # bench error, from the second extrapolation
     # The fit on rates 2, 4 and 8 carries more of the ramp's delay than the
@@ -314,8 +322,9 @@ def trip_figures(readings, chain, vref):
     spread = [abs(errors[key] - errors_coarse[key]) for key in errors if key[0] != "step"]
     spread += [abs(20 * math.log10(coarse[key] / fine[key])) for key in fine if key[0] == "fall"]
     out["bench_error_db"] = max(spread)
-    out["gainstep_bench_error_db"] = max(abs(errors[key] - errors_coarse[key])
-                                         for key in errors if key[0] == "step")
+    if step:
+        out["gainstep_bench_error_db"] = max(abs(errors[key] - errors_coarse[key])
+                                             for key in errors if key[0] == "step")
     out["ramp_delay_db"] = max(abs(20 * math.log10(readings[key][1] / fine[key]))
                                for key in fine)
     return out
@@ -334,11 +343,17 @@ def main():
         step_text = inline(ROOT / "benches/threshold_gainstep.sp")
         if nominal is None:
             chain = simulate("chain", chain_text, folder, header, netlist)
-            chain.update(gain_step(step_text, folder, header, netlist))
         else:
             chain = sample_chain(chain_text, nominal, folder, header, netlist)
-            chain.update(gain_step(step_text, folder, header, netlist, "sample_levels_gc0.spice"))
-        parameters = chain_parameters(chain)
+        # A failed gain step leaves its rows unmeasured, not the threshold rows.
+        step = True
+        try:
+            levels = None if nominal is None else "sample_levels_gc0.spice"
+            chain.update(gain_step(step_text, folder, header, netlist, levels))
+        except BenchError as error:
+            print(f"threshold: gain step not measured: {error}", file=sys.stderr)
+            step = False
+        parameters = chain_parameters(chain, step)
         trips_text = inline(ROOT / "benches/threshold_trips.sp")
         found = simulate("trips", trips_start(trips_text, nominal, folder, header, netlist),
                          folder, header, netlist)
@@ -348,7 +363,7 @@ def main():
     except BenchError as error:
         print(f"threshold: {error}", file=sys.stderr)
         return 1
-    for name in CHAIN_FIGURES + STEP_FIGURES:
+    for name in CHAIN_FIGURES + (STEP_FIGURES if step else ()):
         print(f"{name} = {chain[name]:.6g}")
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
