@@ -123,7 +123,7 @@ overload: rtl build/layout/pga_stage1.gds
 	       --out build/signoff/overload.$$corner > $$log 2>&1; then result=ran; else result=failed; fi; \
 	  echo "== overload $$corner $$result" >> build/overload/summary.txt; \
 	  grep -E "run.*failed|exited|error|too small" $$log >> build/overload/summary.txt; \
-	  grep -hE "^[a-z0-9_]+_(mv|uv|us|wakes) = " $$run/run.log $$run/post.log >> build/overload/summary.txt; \
+	  grep -hE "^[a-z0-9_]+_(mv|uv|us|ms|wakes) = " $$run/run.log $$run/post.log >> build/overload/summary.txt; \
 	done; \
 	cat build/overload/summary.txt
 

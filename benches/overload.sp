@@ -98,6 +98,19 @@ let mid2_drop_mv = 1000 * (mid2_low - mid2_before)
 echo "mid1_drop_mv = $&mid1_drop_mv"
 echo "mid2_drop_mv = $&mid2_drop_mv"
 
+* ---------------------------------------------------------------- recovery
+* From the end of the burst until the output offset stays within 3 mV of its
+* level before the burst. No figure means it never got there in the run.
+let shift_abs = abs(out_diff - out_before)
+let shift_end = shift_abs[length(shift_abs) - 1]
+if shift_end < 3m
+  meas tran recover_at when shift_abs=3m fall=last td=$&end_v
+  let recover_ms = (recover_at - end_v) * 1000
+  echo "recover_ms = $&recover_ms"
+else
+  echo "recover: the offset is still above 3 mV at the end of the run"
+end
+
 foreach delay 500 1000 2000 5000 10000
   let stop = end_v + $delay * 1e-6
   let start = stop - 0.1e-3

@@ -515,3 +515,60 @@ Operating points that moved between corners
    before the operating point is solved, as for the gates) solved the
    follower bench at all three corners and the four crossings.
 
+Reset block in the chain at fast_hot
+   With the starting levels above, the follower bench solved at every corner
+   and crossing, but in the whole sign-off run of this revision the gain
+   bench fell back at fast_hot (GC = 0 and 2 of the 16 codes) and slow_cold,
+   and noise and thd at fast_hot. The same benches at fast_hot with the reset
+   block replaced by ties solved. In an operating-point copy of the failing
+   gain run, replacing the five late copies by wires solved it, while ideal
+   capacitors in the reset block, a 40 um wait device split into four 10 um
+   devices, and starting levels on the timer, the wait node and the reset
+   outputs did not. After these attempts the reset block stays outside the
+   chain, with its own reset_pulse and reset_late benches, and the rows that
+   need it in the chain are open.
+
+Release a few nanoseconds after a change
+   At fast_hot a GC change about 4 ns before the end of a pulse let rst fall
+   3.2 ns after the change, because the cleared timer had already passed the
+   output inverter's trip. The change flag now holds rst1 and rst2 directly
+   through a NOR in each output.
+
+Reset bench truncation tolerance
+   With the truncation tolerance at 30 the reset bench stopped with a too
+   small time step at 341.9 us at slow_cold, on the bias line of the code
+   fixture, and the late-change deck at 11.9 us (slow_cold) and 325.3 us
+   (fast_hot). Both run through at the default tolerance, still at first
+   order.
+
+Stage 1 ringing in reset after a test-mode exit
+   In the tmfall bench at tt (GC = 15, 20 mV tone on TINJ, TM falling at a
+   tone peak), stage 1 rang with about 10 mV and a 1.5 us period at its
+   virtual grounds through the whole reset pulse, and the gate links stepped
+   the gates by 9.5 mV common mode as they opened. Its release caught
+   5.7 mV between the virtual grounds, and stage 1 left reset with 135 mV
+   between its outputs, which stage 2 then carried. The run read 0.86 of VTH
+   against 0.5. In reset the stage's loop closes at unity feedback through
+   the 0.3 um reset switch, and that loop is not covered by the stability
+   bench. Open.
+
+Clipped output on ATEST
+   In test mode at GC = 15 with the 20 mV tone, the run stopped at 0.48 ms
+   with a too small time step on micp while ATEST buffered the clipped PGA
+   output (ASEL = 0). The tmfall bench reads VTHP on ATEST instead. Open.
+
+Common-mode loop margin
+   Stage 2's common-mode loop had 47.3 deg at fast_hot and GC = 0. Its sense
+   pair at gm/ID 25 put the crossover at 245 kHz, where the sense divider,
+   the mirror and the cascode node added their lag to the output stage's.
+   The pair now runs at gm/ID 15 (1 um by 4 um), which halves the loop gain
+   and moves the crossover to 165 kHz, for 62.3 deg at fast_hot. THD at tt
+   moved from -62.0 to -59.9 dBc.
+
+Threshold trips at four ramp rates
+   Reading each trip at one ramp rate left about 0.5 dB of regeneration
+   delay at RC = 0. The trips are now read at four rates and extrapolated to
+   zero rate, and the distance between two fits is printed as the bench
+   error. A truncation tolerance of 15 stopped a falling edge at RC = 14 at
+   slow_cold on the fastest ramp. The deck runs at 10.
+
