@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR := /tmp
 
-.PHONY: all setup rtl gmid layout demo test unit signoff crossings overload clean
+.PHONY: all setup rtl gmid layout demo test unit signoff crossings overload clean FORCE
 
 all: rtl gmid build/layout/pga_stage1.gds
 
@@ -86,26 +86,35 @@ signoff: rtl build/layout/pga_stage1.gds
 test: unit signoff
 
 # ---------------------------------------------------------------- crossings
-# Each block's shortest bench at the supply and corner crossings, one run at a
-# time. A failed run is kept in the summary with its last lines. Every run has
-# its own folder, because signoff empties the folder of a run first.
+# Each block's shortest bench at the supply and corner crossings. A failed
+# run is kept in the summary with its last lines. Every run has its own
+# folder, because signoff empties the folder of a run first.
 CROSSINGS        := signoff/crossings/nutwake_crossings.toml
 CROSSING_CORNERS := slow_cold_high fast_hot_low slow_cold_fast_passives fast_hot_slow_passives
 CROSSING_BENCHES := startup follower stage1 stability
 
-crossings: rtl build/layout/pga_stage1.gds
-	@mkdir -p build/crossings; \
-	: > build/crossings/summary.txt; \
+CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).txt))
+
+# Each run is a target of its own, so make -j runs several at once.
+build/crossings/%.txt: rtl build/layout/pga_stage1.gds FORCE
+	@mkdir -p build/crossings
+	@bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); \
+	if $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner --samples 0 \
+	     --out build/signoff/crossings.$$bench.$$corner > $@ 2>&1; then result=ran; else result=failed; fi; \
+	echo "== $$bench $$corner $$result" > $@.head
+
+crossings: $(CROSSING_RUNS)
+	@: > build/crossings/summary.txt; \
 	for bench in $(CROSSING_BENCHES); do \
 	  for corner in $(CROSSING_CORNERS); do \
 	    log=build/crossings/$$bench.$$corner.txt; \
-	    if $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner --samples 0 \
-	         --out build/signoff/crossings.$$bench.$$corner > $$log 2>&1; then result=ran; else result=failed; fi; \
-	    echo "== $$bench $$corner $$result" >> build/crossings/summary.txt; \
+	    cat $$log.head >> build/crossings/summary.txt; \
 	    grep -E "^$$bench $$corner|run.*failed|exited|error" $$log >> build/crossings/summary.txt; \
 	  done; \
 	done; \
 	cat build/crossings/summary.txt
+
+FORCE:
 
 # ---------------------------------------------------------------- overload
 # A loud burst and then silence through the whole chain, one corner at a time.

@@ -33,6 +33,24 @@ PGA gain from the follower outputs at 1 kHz for every gain code, and the -3 dB c
 .nodeset v(x1.xstage2.xota.sp)={7*vref/18}
 .nodeset v(x1.xstage2.xota.sn)={7*vref/18}
 
+* The bank's switched plates start at the outputs' level, 10 to 30 mV below
+* VCMREF. Without them GC = 15 at slow_cold failed gmin and source stepping.
+.nodeset v(x1.xstage2.xincrement0.bp)={7*vref/18 - 0.02} v(x1.xstage2.xincrement0.bn)={7*vref/18 - 0.02}
+.nodeset v(x1.xstage2.xincrement1.bp)={7*vref/18 - 0.02} v(x1.xstage2.xincrement1.bn)={7*vref/18 - 0.02}
+.nodeset v(x1.xstage2.xincrement2.bp)={7*vref/18 - 0.02} v(x1.xstage2.xincrement2.bn)={7*vref/18 - 0.02}
+.nodeset v(x1.xstage2.xincrement3.bp)={7*vref/18 - 0.02} v(x1.xstage2.xincrement3.bn)={7*vref/18 - 0.02}
+.nodeset v(x1.xstage2.xincrement4.bp)={7*vref/18 - 0.02} v(x1.xstage2.xincrement4.bn)={7*vref/18 - 0.02}
+.nodeset v(x1.xstage2.xincrement5.bp)={7*vref/18 - 0.02} v(x1.xstage2.xincrement5.bn)={7*vref/18 - 0.02}
+.nodeset v(x1.xstage2.xincrement6.bp)={7*vref/18 - 0.02} v(x1.xstage2.xincrement6.bn)={7*vref/18 - 0.02}
+.nodeset v(x1.xstage2.xincrement7.bp)={7*vref/18 - 0.02} v(x1.xstage2.xincrement7.bn)={7*vref/18 - 0.02}
+.nodeset v(x1.xstage2.xincrement8.bp)={7*vref/18 - 0.02} v(x1.xstage2.xincrement8.bn)={7*vref/18 - 0.02}
+.nodeset v(x1.xstage2.xincrement9.bp)={7*vref/18 - 0.02} v(x1.xstage2.xincrement9.bn)={7*vref/18 - 0.02}
+.nodeset v(x1.xstage2.xincrement10.bp)={7*vref/18 - 0.02} v(x1.xstage2.xincrement10.bn)={7*vref/18 - 0.02}
+.nodeset v(x1.xstage2.xincrement11.bp)={7*vref/18 - 0.02} v(x1.xstage2.xincrement11.bn)={7*vref/18 - 0.02}
+.nodeset v(x1.xstage2.xincrement12.bp)={7*vref/18 - 0.02} v(x1.xstage2.xincrement12.bn)={7*vref/18 - 0.02}
+.nodeset v(x1.xstage2.xincrement13.bp)={7*vref/18 - 0.02} v(x1.xstage2.xincrement13.bn)={7*vref/18 - 0.02}
+.nodeset v(x1.xstage2.xincrement14.bp)={7*vref/18 - 0.02} v(x1.xstage2.xincrement14.bn)={7*vref/18 - 0.02}
+
 .control
 * ---------------------------------------------------------------- every code
 let error_db = 0

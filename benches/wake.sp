@@ -16,6 +16,11 @@ WUP delay after 1 kHz bursts of both polarities 6 dB above the lowest or the hig
 .param tburst_end = 2m
 .param tburst_negative = 2.5m
 
+* Backward Euler, as in the power-up and overload benches. With second-order
+* Gear the run at the highest threshold stopped at 1.92 ms at slow_cold with
+* a too small time step on micp.
+.option maxord=1
+
 .csparam gcode_v = {gcode}
 .csparam rcode_v = {rcode}
 .csparam vref_v = {vref}

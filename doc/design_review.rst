@@ -311,12 +311,14 @@ the revised plan was built, and are kept here because they change the plan.
        burst clears it. In silence the TOhm time constants would hold it for
        seconds.
      - serious
-     - The reset block is in the chain. Its power-up release waits for the
-       headroom replica and about 1 ms more, and releases stage 1 ahead of
-       stage 2.
-     - rows powerup_wake and powerup_quiet (1 ms ramp) and
-       powerup_wake_fast_ramp and powerup_quiet_fast_ramp (1 us ramp) at
-       every corner.
+     - The reset block (design/reset.spice). Its power-up release waits for
+       the headroom replica and about 1 ms more, and releases stage 1 ahead
+       of stage 2. It is not in the chain yet, because with it the chain's
+       operating point fell back at fast_hot (design failures, section 6).
+     - reset_pulse bench (row reset_release_fast_ramp). Rows powerup_wake
+       and powerup_quiet (1 ms ramp) and powerup_wake_fast_ramp and
+       powerup_quiet_fast_ramp (1 us ramp) stay open until the block is in
+       the chain.
    * - 25
      - With the test capacitors' top plates on the follower gates, the
        kit's 18 S top-plate stamp sits on a node group of fS, and the
@@ -327,7 +329,7 @@ the revised plan was built, and are kept here because they change the plan.
        of four thick-oxide switches, closed in test mode, joins each gate to
        its bottom plates, and each plate has four feedback pseudo-resistors
        in series to VSS. The chain fixture starts Newton from the bias,
-       stage 1, plate and reset levels (design failures, section 6).
+       stage 1 and plate levels (design failures, section 6).
      - every chain bench's operating point at every corner and sample
        (tools/op_check.py), and the follower bench in make crossings.
    * - 26
@@ -343,7 +345,10 @@ the revised plan was built, and are kept here because they change the plan.
      - Trips read on 450 us ramps carry about 0.6 dB of regeneration delay
        at RC = 0, so part of the threshold figure is the bench's.
      - minor
-     - TRIPFIX
+     - Each trip is read on ramps at one, two, four and eight times the old
+       rate and extrapolated to zero rate. The gap between the fits on the
+       three slower and the three faster rates is printed as the bench
+       error.
      - threshold bench (bench_error_db), rows threshold_error and
        threshold_mismatch.
    * - 28
@@ -362,14 +367,17 @@ the revised plan was built, and are kept here because they change the plan.
        falls, and the gate links open only on TM's late copy, about 1 us
        later and inside the reset pulse. Each plate's DC path goes to VSS,
        the level it holds in test mode.
-     - tmfall bench (row tmfall_output), tmstep bench (row tmstep_output).
-       TMFALLSTATE
+     - tmfall bench (row tmfall_output) and tmstep bench (row
+       tmstep_output), both open: the reset block is not in the chain yet,
+       and in the chain with it stage 1 rang in reset after the exit
+       (design failures, section 6).
    * - 30
      - A plate path of 1 pS per plate raises the gate corner from 0.2 to
        0.55 Hz and the noise by about 2.7 uVrms; above about 2.5 pS the
        corner passes 1 Hz.
      - minor
-     - Each plate sees PLATERANGE over the corners, stack leakage included,
+     - Each plate sees 0.16 pS at slow_cold to 0.95 pS at fast_hot, stack
+       leakage included,
        and the gate sees the path only through the off stack.
      - follower bench (rows plate_conductance_min and
        plate_conductance_max, bias_corner), noise bench.
