@@ -117,23 +117,23 @@ crossings: $(CROSSING_RUNS)
 FORCE:
 
 # ---------------------------------------------------------------- overload
-# A loud burst and then silence through the whole chain, one corner at a time.
+# A loud burst and then silence through the whole chain, one run per corner.
 # Too long for the sign-off, so its own configuration lies outside signoff/.
 OVERLOAD         := signoff/overload/nutwake_overload.toml
 OVERLOAD_CORNERS := tt slow_cold fast_hot
 
-overload: rtl build/layout/pga_stage1.gds
-	@mkdir -p build/overload; \
-	: > build/overload/summary.txt; \
-	for corner in $(OVERLOAD_CORNERS); do \
-	  log=build/overload/$$corner.txt; \
-	  run=build/signoff/overload.$$corner/spec/overload/$$corner; \
-	  if $(SIGNOFF) sim $(OVERLOAD) overload --corner $$corner --samples 0 \
-	       --out build/signoff/overload.$$corner > $$log 2>&1; then result=ran; else result=failed; fi; \
-	  echo "== overload $$corner $$result" >> build/overload/summary.txt; \
-	  grep -E "run.*failed|exited|error|too small" $$log >> build/overload/summary.txt; \
-	  grep -hE "^[a-z0-9_]+_(mv|uv|us|ms|wakes) = " $$run/run.log $$run/post.log >> build/overload/summary.txt; \
-	done; \
+build/overload/%.txt: rtl build/layout/pga_stage1.gds FORCE
+	@mkdir -p build/overload
+	@run=build/signoff/overload.$*/spec/overload/$*; \
+	if $(SIGNOFF) sim $(OVERLOAD) overload --corner $* --samples 0 \
+	     --out build/signoff/overload.$* > $@ 2>&1; then result=ran; else result=failed; fi; \
+	echo "== overload $* $$result" > $@.summary; \
+	grep -E "run.*failed|exited|error|too small" $@ >> $@.summary; \
+	grep -hE "^[a-z0-9_]+_(mv|uv|us|ms|wakes) = |^recover" $$run/run.log $$run/post.log >> $@.summary; \
+	true
+
+overload: $(foreach corner,$(OVERLOAD_CORNERS),build/overload/$(corner).txt)
+	@cat $(foreach corner,$(OVERLOAD_CORNERS),build/overload/$(corner).txt.summary) > build/overload/summary.txt; \
 	cat build/overload/summary.txt
 
 clean:

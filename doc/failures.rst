@@ -513,7 +513,8 @@ Operating points that moved between corners
    lines, stage 1's virtual grounds and middle nodes, the followers' outputs,
    the test path's plates and stacks and the reset block's timer (released
    before the operating point is solved, as for the gates) solved the
-   follower bench at all three corners and the four crossings.
+   follower bench at all three corners and the four crossings in that
+   netlist, with three plate resistors and the reset block in the chain.
 
 Reset block in the chain at fast_hot
    With the starting levels above, the follower bench solved at every corner
@@ -571,4 +572,24 @@ Threshold trips at four ramp rates
    zero rate, and the distance between two fits is printed as the bench
    error. A truncation tolerance of 15 stopped a falling edge at RC = 14 at
    slow_cold on the fastest ramp. The deck runs at 10.
+
+Gain bench at GC = 15 at slow_cold
+   Without the reset block, the gain bench at slow_cold fell back to a
+   transient operating point at GC = 15 alone, with every other code solved.
+   Starting levels for stage 2's outputs and virtual grounds, skipping the
+   first Newton solve, or starting levels for the bank's switched plates each
+   solved it in an operating-point copy. The gain bench starts the bank's
+   plates at the outputs' level.
+
+Wake run at the highest threshold at slow_cold
+   The wake run at GC = 0, RC = 15 at slow_cold stopped at 1.92 ms with a too
+   small time step on micp under second-order Gear. At first order it runs
+   through at every corner.
+
+Follower bench at 1.32 V and -40 C
+   With the reset block outside the chain and stage 2's new sense pair, the
+   follower bench at ss, 1.32 V, -40 C falls back again, and gmin and source
+   stepping fail at their first step. In the netlists before, it solved with
+   three plate resistors and failed with four. Open, listed in
+   signoff/pending.
 

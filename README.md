@@ -26,79 +26,82 @@ through on-chip capacitors and buffers one internal node to ATEST.
 ## 1 Results
 
 The table below gives every row of the specification at the three corners,
-from run F, the `.ci/run` of a clean clone of commit 264d783 with an empty
-HOME. It ended SIGNOFF OPEN for nutwake and SIGNOFF PASS for pga_stage1, and
-took 26.3 minutes of wall time on eight cores, with 194 CPU minutes for the
-nutwake sign-off while another simulation ran beside it. Run G, the same on
-commit 4d0288e, which changes only documents, gave the same figures in 23.0
-minutes and 167 CPU minutes. The first PGA stage is extracted
-from its layout and every other block is schematic, with the kit's junction
-areas and estimated wire loads. No figure comes from the model, which is not
-built yet. "none" means that the run gave no figure, because its transient
-stopped. Every row with a miss or a "none" is in signoff/pending with its
-reason.
+from RUNNAME. The first PGA stage is extracted from its layout and every other
+block is schematic, with the kit's junction areas and estimated wire loads.
+No figure comes from the model, which is not built yet. "none" means that
+the run gave no figure. Every row with a miss or a "none" is in
+signoff/pending with its reason.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| gain_error (worst of 16 codes) | at most 0.5 dB | 0.137 dB | 0.088 dB | 0.292 dB |
-| gain_low_corner (GC = 15) | at most 20 Hz | 2.40 Hz | 1.45 Hz | 3.63 Hz |
-| gain_high_corner (GC = 15) | at least 10 kHz | 45.7 kHz | 34.7 kHz | 63.1 kHz |
-| thd (800 mVpp, GC = 15) | at most -40 dBc | -62.0 dBc | -80.3 dBc | -53.3 dBc |
-| noise (.noise estimate) | at most 25 uVrms | 18.9 uVrms | 17.3 uVrms | 21.8 uVrms |
-| threshold_error | at most 2 dB | 0.783 dB | 0.804 dB | 0.856 dB |
-| threshold_mismatch (20 samples at tt) | at most 2 dB | 0.776 to 1.380 dB | | |
-| wake_delay (lowest, highest threshold) | at most 500 us | 111.8, 95.3 us | 118.0, 98.7 us | 109.5, 93.8 us |
+| gain_error (worst of 16 codes) | at most 0.5 dB | GE_TT dB | GE_SC dB | GE_FH dB |
+| gain_low_corner (GC = 15) | at most 20 Hz | GL_TT Hz | GL_SC Hz | GL_FH Hz |
+| gain_high_corner (GC = 15) | at least 10 kHz | GH_TT kHz | GH_SC kHz | GH_FH kHz |
+| thd (800 mVpp, GC = 15) | at most -40 dBc | TH_TT dBc | TH_SC dBc | TH_FH dBc |
+| noise (.noise estimate) | at most 25 uVrms | NO_TT uVrms | NO_SC uVrms | NO_FH uVrms |
+| threshold_error | at most 2 dB | TE_TT dB | TE_SC dB | TE_FH dB |
+| threshold_mismatch (20 samples at tt) | at most 2 dB | TM_RANGE dB | | |
+| threshold_bench_error (own row) | at most 0.05 dB | TB_TT dB | TB_SC dB | TB_FH dB |
+| wake_delay (lowest, highest threshold) | at most 500 us | WD_TT us | WD_SC us | WD_FH us |
 | wake_false (lowest, highest threshold) | 0 edges | 0, 0 | 0, 0 | 0, 0 |
-| test_mode | at most 1 dB | 0.134 dB | 0.157 dB | 0.537 dB |
-| supply_current | at most 18 uA | 12.2 uA | | |
-| bias_corner | at most 1 Hz | 0.0044 Hz | 0.0013 Hz | 0.331 Hz |
-| function_typical, function_quiet_typical | 500 us, 0 edges | 101.7 us, 0 | | |
-| function, function_quiet | 500 us, 0 edges | 101.7 us, 0 | 106.1 us, 0 | 99.9 us, 0 |
-| stability_stage1 | at least 45 deg | 74.5 deg | 75.9 deg | 73.5 deg |
-| stability_stage2 | at least 45 deg | 67.2 deg | 69.3 deg | 64.8 deg |
-| stability_cmfb | at least 45 deg | 50.2 deg | 54.6 deg | 47.3 deg |
-| stability_buffer | at least 45 deg | 63.2 deg | 64.3 deg | 61.1 deg |
-| bias_startup | at most 500 us | 18.0 us | 21.9 us | 14.1 us |
-| powerup_wake, powerup_quiet (own rows) | 500 us, 0 edges | 1.6 us, 1 | none | 1.0 us, 1 |
-| feedback_resistance_min, _max (own rows) | 0.2 to 10 TOhm | 0.63 to 1.24 TOhm | 0.88 to 2.13 TOhm | 0.83 to 2.12 TOhm |
-| comparator_hysteresis (own row) | 2 to 4 mV | 3.00 mV | 2.40 mV | 2.85 mV |
+| test_mode | at most 1 dB | TS_TT dB | TS_SC dB | TS_FH dB |
+| supply_current | at most 18 uA | SC_TT uA | | |
+| bias_corner | at most 1 Hz | BC_TT Hz | BC_SC Hz | BC_FH Hz |
+| function_typical, function_quiet_typical | 500 us, 0 edges | FT_TT us, 0 | | |
+| function, function_quiet | 500 us, 0 edges | FN_TT us, 0 | FN_SC us, 0 | FN_FH us, 0 |
+| stability_stage1 | at least 45 deg | S1_TT deg | S1_SC deg | S1_FH deg |
+| stability_stage2 | at least 45 deg | S2_TT deg | S2_SC deg | S2_FH deg |
+| stability_cmfb | at least 45 deg | CM_TT deg | CM_SC deg | CM_FH deg |
+| stability_buffer | at least 45 deg | BU_TT deg | BU_SC deg | BU_FH deg |
+| bias_startup | at most 500 us | ST_TT us | ST_SC us | ST_FH us |
+| feedback_resistance_min, _max (own rows) | 0.2 to 10 TOhm | FR_TT TOhm | FR_SC TOhm | FR_FH TOhm |
+| plate_conductance_min, _max (own rows) | 0.1 to 1 pS | PC_TT pS | PC_SC pS | PC_FH pS |
+| comparator_hysteresis (own row) | 2 to 4 mV | CH_TT mV | CH_SC mV | CH_FH mV |
 | comparator_edges (own row) | 1 edge | 1 | 1 | 1 |
+| reset_pulse_gc, _restart, _tm (own rows) | 20 to 150 us | RP_TT us | RP_SC us | RP_FH us |
+| reset_pulse_late_10ns, _100ns, _1us (own rows) | 20 to 150 us | RL_TT us | RL_SC us | RL_FH us |
+| reset_release_fast_ramp (own row) | at most 2000 us | RR_TT us | RR_SC us | RR_FH us |
+| reset_stage1_lead (own row) | at least 10 us | RS_TT us | RS_SC us | RS_FH us |
+| reset_wup_held (own row) | at most 100 mV | RW_TT mV | RW_SC mV | RW_FH mV |
+| powerup_wake, powerup_quiet (own rows) | 500 us, 0 edges | PU_TT | PU_SC | PU_FH |
+| powerup_wake_fast_ramp, powerup_quiet_fast_ramp (own rows) | 500 us, 0 edges | none | none | none |
+| gainstep_threshold, gainstep_mismatch (own rows) | at most 2 dB | none | none | none |
+| tmstep_output (own row) | at most 0.5 VTH | TP_TT | TP_SC | TP_FH |
+| tmfall_output (own row) | at most 0.5 VTH | none | none | none |
 | model_gain, controller and flow rows | | not built | | |
 
 The stretch rows are printed and gate nothing. THD meets -50 dBc at every
-corner, and the noise stays above 15 uVrms at every corner. The power-up rows
-are missed because the reset block is not yet in the chain, so WUP rises once
-during the supply ramp. The threshold bench takes its trips on ramps of
-450 us, which read each trip late by the comparator's regeneration time, so
-the threshold figures include about 0.6 dB of that delay at RC = 0. The
-mismatch samples' PGA output offsets lie between -6.9 and +4.5 mV. Both
-planted faults are caught, the one in stage 2's pseudo-resistor drive at
-every corner.
+corner, and the noise stays above 15 uVrms at every corner. The threshold
+trips are read on ramps at four rates and extrapolated to zero rate, so the
+threshold figures no longer carry the comparator's regeneration delay, and
+the bench error row bounds what the ramps still add. Both planted faults are
+caught.
+
+The reset block (design/reset.spice) meets its own rows in the reset_pulse
+and reset_late benches at every corner, but it is not in the chain yet. With
+it in the chain the chain's operating point fell back at fast_hot, after
+four attempts at a cure (doc/failures.rst, section 6). The chain therefore
+runs with both stages unreset, and the rows that need the reset block in the
+chain are open: WUP is high after the 1 ms ramp, a TM rise leaves about four
+times VTH at the PGA output, and the gain-step and TM-fall benches see no
+pulse.
 
 The drawn first stage has a configuration of its own, signoff/pga_stage1.toml,
-which ends SIGNOFF PASS in run F (DRC, LVS, extraction, the planted layout
-fault). Its gain against 26.02 dB misses by 0.051, 0.037 and 0.114 dB
-extracted at tt, slow_cold and fast_hot, within 0.2 dB.
+which ends SIGNOFF PASS in RUNNAME2 (DRC, LVS, extraction, the planted layout
+fault).
 
 Two longer runs are make targets outside the sign-off, and their results are
 recorded here. `make overload` applies a burst 20 dB above the highest
 threshold at GC = 15 for 3 ms and reads the chain at RC = 0 for 10 ms after
-it. WUP is released 4.6, 6.6 and 3.0 us after the burst at tt, slow_cold and
-fast_hot, with no later edge. The PGA output then carries 7.6, 13.8 and
-4.2 mV of offset 0.5 ms after the burst against a budget of 3.0 mV, because
-the pseudo-resistors' middle nodes rectify the swing, which is open. The run
-holds integration to first order. `make crossings` runs the startup,
+it. OVERLOADTEXT The specification has no row for recovery from overload, so
+this is stated as a characteristic. `make crossings` runs the startup,
 follower, stage1 and stability benches at slow_cold with 1.32 V, fast_hot
 with 1.08 V, and each transistor corner against the opposite passive corner.
-Fifteen of the sixteen runs meet their rows (lowest phase margin 48.0 deg,
-stage 1 gain within 0.106 dB, pseudo-resistors 0.74 to 4.75 TOhm). The
-follower bench at slow_cold with fast passives gives no figure, because its
-operating point falls back, which is open.
+CROSSINGSTEXT
 
 The main function at tt is shown below: silence, then a burst 6 dB above
 the threshold at GC = RC = 8, with WUP rising within the first half period.
-The plot is written by `make demo` (tools/plot_function.py) from that bench
-and is from an earlier revision.
+The plot is written by `make demo` (tools/plot_function.py) from that bench.
 
 ![Whole chain at tt](doc/function_tt.png)
 
@@ -163,7 +166,16 @@ reference in design/resistor_bias.spice). It holds 1.2 to 2.1 TOhm at tt and
 slow_cold, so every virtual ground has a DC level set by the circuit, with
 gmin at 1e-15 and no shunt. Stage 2 has its own drive with half the replica
 width (0.6 to 0.9 TOhm), because at fast_hot the stacks' junction leakage
-otherwise matches their channel current. Every chain operating point
-converges at every corner and in every mismatch sample, and
-tools/op_check.py refuses any run whose operating point fell back to a
-transient one.
+otherwise matches their channel current. The chain fixture (benches/chip.inc)
+starts Newton from the levels of the gates, the test path's plates, the bias
+lines and both stages, which are released before the operating point is
+solved. Every chain operating point of the sign-off converges at every corner
+and in every mismatch sample, and tools/op_check.py refuses any run whose
+operating point fell back to a transient one. One crossing still falls back
+(signoff/pending).
+
+The test path keeps every MIM top plate on a driven node. In test mode a
+stack of four thick-oxide switches joins each follower gate to the bottom
+plates of its injection and shunt capacitors. Otherwise the stack is open
+and each plate node rests on four feedback pseudo-resistors in series to VSS
+(0.16 to 0.95 pS over the corners).
