@@ -3,7 +3,9 @@
 # -----------------------------------------------------------------------------
 
 import math
+import re
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -195,6 +197,94 @@ class GainCodeDecks(unittest.TestCase):
     def test_deck_without_the_loop_fails(self):
         with self.assertRaises(threshold.BenchError):
             threshold.at_gain_code(self.CHAIN.replace("0 15", "0 7 15"), 0)
+
+
+class ChainByCode(unittest.TestCase):
+    CHAIN = ("title\n.param gcode = 0\n.nodeset v(micp)=0\nR1 a 0 1k\n"
+             ".control\nforeach code 0 15\n  op\nend\n.endc\n")
+
+    def run_chain(self, nominal):
+        decks = {}
+
+        def simulate(name, text, folder, header, netlist):
+            decks[name] = (text, str(header))
+            match = re.search(r"print all > (\S+)", text)
+            if match:
+                (folder / match[1]).write_text("a = 0.5\n")
+            return {}
+
+        original = threshold.simulate
+        threshold.simulate = simulate
+        try:
+            with tempfile.TemporaryDirectory() as root:
+                folder = Path(root, "tt_sample_1")
+                folder.mkdir()
+                (folder / "own.spice").write_text("* tt sample 1\n")
+                (folder / "cells.spice").write_text("cells\n")
+                threshold.chain_by_code(self.CHAIN, nominal, folder, str(folder / "own.spice"),
+                                        folder / "cells.spice")
+        finally:
+            threshold.simulate = original
+        return decks
+
+    def test_each_code_starts_from_the_deck_node_sets(self):
+        decks = self.run_chain(None)
+        self.assertIn(".nodeset v(micp)=0", decks["start_gc0"][0])
+        self.assertIn(".nodeset v(micp)=0", decks["start_gc15"][0])
+        self.assertIn(".param gcode = 15\n", decks["start_gc15"][0])
+
+    def test_nominal_run_needs_no_second_solution(self):
+        decks = self.run_chain(None)
+        self.assertNotIn("own_gc0", decks)
+        self.assertTrue(decks["start_gc15"][1].endswith("own.spice"))
+        self.assertIn(".include own_levels_gc15.spice", decks["chain_gc15"][0])
+        self.assertIn("foreach code 15\n", decks["chain_gc15"][0])
+
+    def test_sample_starts_from_nominal_models_at_its_own_code(self):
+        decks = self.run_chain("nominal models\n")
+        self.assertTrue(decks["start_gc15"][1].endswith("header_nominal.spice"))
+        text, header = decks["own_gc15"]
+        self.assertTrue(header.endswith("own.spice"))
+        self.assertIn(".include start_levels_gc15.spice", text)
+        self.assertNotIn("start_levels_gc0", text)
+        self.assertIn(".include own_levels_gc15.spice", decks["chain_gc15"][0])
+
+
+class SharedStartLevels(unittest.TestCase):
+    def test_runs_of_one_corner_share_the_nominal_solution(self):
+        solved = []
+
+        def simulate(name, text, folder, header, netlist):
+            solved.append(name)
+            match = re.search(r"print all > (\S+)", text)
+            (folder / match[1]).write_text("a = 0.5\n")
+            return {}
+
+        original = threshold.simulate
+        threshold.simulate = simulate
+        try:
+            with tempfile.TemporaryDirectory() as root:
+                runs = []
+                for name, header in (("tt", "* tt\n.option reltol=1e-4\n"),
+                                     ("tt_sample_1", "* tt sample 1\n.option seed=1 reltol=1e-4\n"),
+                                     ("tt_sample_2", "* tt sample 2\n.option seed=2 reltol=1e-4\n")):
+                    folder = Path(root, name)
+                    folder.mkdir()
+                    (folder / "header.spice").write_text(header)
+                    (folder / "cells.spice").write_text("cells\n")
+                    runs.append(threshold.start_levels("start", "R1 a 0 1k", folder,
+                                                       folder / "header.spice",
+                                                       folder / "cells.spice"))
+                other = Path(root, "slow_cold")
+                other.mkdir()
+                (other / "header.spice").write_text("* slow_cold\n.temp -40\n")
+                (other / "cells.spice").write_text("cells\n")
+                threshold.start_levels("start", "R1 a 0 1k", other, other / "header.spice",
+                                       other / "cells.spice")
+        finally:
+            threshold.simulate = original
+        self.assertEqual(solved, ["start", "start"])
+        self.assertEqual(runs, [".nodeset v(a)=0.5\n"] * 3)
 
 
 if __name__ == "__main__":

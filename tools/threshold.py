@@ -12,6 +12,7 @@ zero rate and referred to the follower gates here. Figures are printed as
 "name = value". Any failed or missing simulation exits non-zero.
 """
 
+import hashlib
 import math
 import os
 import re
@@ -145,39 +146,70 @@ def solved_levels(name, body, folder, header, netlist):
     return node_sets(nodes.read_text())
 
 
-def sample_chain(chain_text, nominal, folder, header, netlist):
-    """Chain figures of a mismatch sample, one gain code at a time.
+def start_levels(name, body, folder, header, netlist):
+    """Node sets solved with the corner's nominal models, shared by its runs.
 
-    From all nodes at zero, Newton on a sample's chain throws the follower
-    gates far off and fails. From the nominal solution at the same code the
-    sample's operating point converges, but the AC analysis that follows
-    starts again from the node sets and does not, so the sample's own
-    solution is solved first and set for the chain deck. Only starting points
-    are taken from other runs, so every figure is the sample's own.
+    Every mismatch sample of a corner solves the same nominal circuit for its
+    starting points, which took most of a sample's chain time. The first run
+    to solve it leaves the node sets beside the run folders, keyed by the
+    deck, the netlist and the header without its comments and seed, which
+    the nominal models do not use. The file is renamed into place whole, so
+    runs in parallel read a complete file or solve it themselves.
     """
-    nominal_path = folder / "header_nominal.spice"
-    nominal_path.write_text(nominal)
+    header_text = Path(header).read_text()
+    lines = [line for line in header_text.splitlines() if not line.startswith("*")]
+    key_text = "\n".join([re.sub(r"\bseed=\S+\s*", "", line) for line in lines]
+                         + [Path(netlist).read_text(), body])
+    key = hashlib.sha256(key_text.encode()).hexdigest()[:20]
+    shared = folder.parent / "start_levels" / f"{key}.spice"
+    if shared.exists():
+        return shared.read_text()
+    levels = solved_levels(name, body, folder, header, netlist)
+    shared.parent.mkdir(exist_ok=True)
+    partial = shared.with_name(f"{key}.{os.getpid()}.part")
+    partial.write_text(levels)
+    partial.replace(shared)
+    return levels
+
+
+def chain_by_code(chain_text, nominal, folder, header, netlist):
+    """Chain figures one gain code at a time, each from its own solved levels.
+
+    The chain deck's operating point and AC analysis each solve the circuit
+    from the node sets, so each code's solution is solved once and set for
+    both.
+
+    From all nodes at zero, Newton on a mismatch sample's chain throws the
+    follower gates far off and fails. Its solution therefore starts from the
+    nominal one at the same code, solved with the corner's nominal models.
+    Only starting points are taken from other runs, so every figure is the
+    run's own.
+    """
+    start_header = header
+    if nominal is not None:
+        start_header = folder / "header_nominal.spice"
+        start_header.write_text(nominal)
     found = {}
     for code in (0, 15):
         text = at_gain_code(chain_text, code)
         body = text.split("\n.control", 1)[0]
-        levels = solved_levels(f"nominal_gc{code}", body, folder, str(nominal_path), netlist)
-        start = folder / f"nominal_levels_gc{code}.spice"
+        levels = start_levels(f"start_gc{code}", body, folder, start_header, netlist)
+        start = folder / f"start_levels_gc{code}.spice"
         start.write_text(levels)
-        own_body = without_node_sets(body) + f"\n.include {start.name}"
-        levels = solved_levels(f"sample_gc{code}", own_body, folder, header, netlist)
-        own = folder / f"sample_levels_gc{code}.spice"
+        if nominal is not None:
+            own_body = without_node_sets(body) + f"\n.include {start.name}"
+            levels = solved_levels(f"own_gc{code}", own_body, folder, header, netlist)
+        own = folder / f"own_levels_gc{code}.spice"
         own.write_text(levels)
         deck = without_node_sets(text).replace("\n.control", f"\n.include {own.name}\n.control", 1)
         found.update(simulate(f"chain_gc{code}", deck, folder, header, netlist))
     return found
 
 
-def gain_step(step_text, folder, header, netlist, levels=None):
-    """Offset after a step from GC = 0 to 15, from the sample's own levels."""
-    if levels is not None:
-        step_text = without_node_sets(step_text).replace(
-            "\n.control", f"\n.include {levels}\n.control", 1)
+def gain_step(step_text, folder, header, netlist, levels):
+    """Offset after a step from GC = 0 to 15, from the run's own levels at GC = 0."""
+    step_text = without_node_sets(step_text).replace(
+        "\n.control", f"\n.include {levels}\n.control", 1)
     found = simulate("gainstep", step_text, folder, header, netlist)
     missing = [name for name in STEP_FIGURES if name not in found]
     if missing:
@@ -198,7 +230,7 @@ def trips_start(trips_text, nominal, folder, header, netlist):
         start_header = folder / "header_nominal.spice"
         start_header.write_text(nominal)
     body = trips_text.split("\n.control", 1)[0]
-    levels = solved_levels("trips_start", body, folder, str(start_header), netlist)
+    levels = start_levels("trips_start", body, folder, start_header, netlist)
     start = folder / "trips_levels.spice"
     start.write_text(levels)
     return without_node_sets(trips_text).replace("\n.control", f"\n.include {start.name}\n.control", 1)
@@ -332,12 +364,8 @@ def main():
         chain_text = inline(ROOT / "benches/threshold_chain.sp")
         nominal = nominal_header(Path(header).read_text())
         step_text = inline(ROOT / "benches/threshold_gainstep.sp")
-        if nominal is None:
-            chain = simulate("chain", chain_text, folder, header, netlist)
-            chain.update(gain_step(step_text, folder, header, netlist))
-        else:
-            chain = sample_chain(chain_text, nominal, folder, header, netlist)
-            chain.update(gain_step(step_text, folder, header, netlist, "sample_levels_gc0.spice"))
+        chain = chain_by_code(chain_text, nominal, folder, header, netlist)
+        chain.update(gain_step(step_text, folder, header, netlist, "own_levels_gc0.spice"))
         parameters = chain_parameters(chain)
         trips_text = inline(ROOT / "benches/threshold_trips.sp")
         found = simulate("trips", trips_start(trips_text, nominal, folder, header, netlist),
