@@ -13,7 +13,7 @@ rising and falling trips of both window comparators at every threshold code, rea
 .param x_low  = 0.7
 .param x_high = 1.45
 .param margin = 0.01
-.param guard  = 0.015
+.param guard  = 0.03
 .param lead   = 20u
 .param move   = 5u
 
