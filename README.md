@@ -26,7 +26,10 @@ through on-chip capacitors and buffers one internal node to ATEST.
 ## 1 Results
 
 The table below gives every row of the specification at the three corners,
-from RUNNAME. The first PGA stage is extracted from its layout and every other
+from run I, a whole `signoff run` of commit a5e58da on this machine, with
+the gain bench at slow_cold and the wake bench at slow_cold taken from
+`signoff sim` runs after their starting levels and integration order were
+mended. The first PGA stage is extracted from its layout and every other
 block is schematic, with the kit's junction areas and estimated wire loads.
 No figure comes from the model, which is not built yet. "none" means that
 the run gave no figure. Every row with a miss or a "none" is in
@@ -34,39 +37,39 @@ signoff/pending with its reason.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| gain_error (worst of 16 codes) | at most 0.5 dB | GE_TT dB | GE_SC dB | GE_FH dB |
-| gain_low_corner (GC = 15) | at most 20 Hz | GL_TT Hz | GL_SC Hz | GL_FH Hz |
-| gain_high_corner (GC = 15) | at least 10 kHz | GH_TT kHz | GH_SC kHz | GH_FH kHz |
-| thd (800 mVpp, GC = 15) | at most -40 dBc | TH_TT dBc | TH_SC dBc | TH_FH dBc |
-| noise (.noise estimate) | at most 25 uVrms | NO_TT uVrms | NO_SC uVrms | NO_FH uVrms |
-| threshold_error | at most 2 dB | TE_TT dB | TE_SC dB | TE_FH dB |
-| threshold_mismatch (20 samples at tt) | at most 2 dB | TM_RANGE dB | | |
-| threshold_bench_error (own row) | at most 0.05 dB | TB_TT dB | TB_SC dB | TB_FH dB |
-| wake_delay (lowest, highest threshold) | at most 500 us | WD_TT us | WD_SC us | WD_FH us |
+| gain_error (worst of 16 codes) | at most 0.5 dB | 0.134 dB | 0.084 dB | 0.291 dB |
+| gain_low_corner (GC = 15) | at most 20 Hz | 2.29 Hz | 1.38 Hz | 3.31 Hz |
+| gain_high_corner (GC = 15) | at least 10 kHz | 45.7 kHz | 34.7 kHz | 60.3 kHz |
+| thd (800 mVpp, GC = 15) | at most -40 dBc | -59.8 dBc | -75.4 dBc | -55.9 dBc |
+| noise (.noise estimate) | at most 25 uVrms | 18.9 uVrms | 17.3 uVrms | 21.5 uVrms |
+| threshold_error | at most 2 dB | 0.305 dB | 0.216 dB | 0.483 dB |
+| threshold_mismatch (20 samples at tt) | at most 2 dB | 0.347 to 1.363 (20 samples) dB | | |
+| threshold_bench_error (own row) | at most 0.05 dB | 0.029 dB | 0.039 dB | 0.034 dB |
+| wake_delay (lowest, highest threshold) | at most 500 us | 112.0, 95.1 us | 119.7, 98.8 us | 110.4, 94.0 us |
 | wake_false (lowest, highest threshold) | 0 edges | 0, 0 | 0, 0 | 0, 0 |
-| test_mode | at most 1 dB | TS_TT dB | TS_SC dB | TS_FH dB |
-| supply_current | at most 18 uA | SC_TT uA | | |
-| bias_corner | at most 1 Hz | BC_TT Hz | BC_SC Hz | BC_FH Hz |
-| function_typical, function_quiet_typical | 500 us, 0 edges | FT_TT us, 0 | | |
-| function, function_quiet | 500 us, 0 edges | FN_TT us, 0 | FN_SC us, 0 | FN_FH us, 0 |
-| stability_stage1 | at least 45 deg | S1_TT deg | S1_SC deg | S1_FH deg |
-| stability_stage2 | at least 45 deg | S2_TT deg | S2_SC deg | S2_FH deg |
-| stability_cmfb | at least 45 deg | CM_TT deg | CM_SC deg | CM_FH deg |
-| stability_buffer | at least 45 deg | BU_TT deg | BU_SC deg | BU_FH deg |
-| bias_startup | at most 500 us | ST_TT us | ST_SC us | ST_FH us |
-| feedback_resistance_min, _max (own rows) | 0.2 to 10 TOhm | FR_TT TOhm | FR_SC TOhm | FR_FH TOhm |
-| plate_conductance_min, _max (own rows) | 0.1 to 1 pS | PC_TT pS | PC_SC pS | PC_FH pS |
-| comparator_hysteresis (own row) | 2 to 4 mV | CH_TT mV | CH_SC mV | CH_FH mV |
+| test_mode | at most 1 dB | 0.328 dB | 0.020 dB | 0.752 dB |
+| supply_current | at most 18 uA | 12.2 uA | | |
+| bias_corner | at most 1 Hz | 0.00209 Hz | 0.001 Hz | 0.263 Hz |
+| function_typical, function_quiet_typical | 500 us, 0 edges | 101.8 us, 0 | | |
+| function, function_quiet | 500 us, 0 edges | 101.8 us, 0 | 107.1 us, 0 | 100.5 us, 0 |
+| stability_stage1 | at least 45 deg | 74.6 deg | 76.0 deg | 73.5 deg |
+| stability_stage2 | at least 45 deg | 67.2 deg | 69.3 deg | 64.9 deg |
+| stability_cmfb | at least 45 deg | 64.0 deg | 67.9 deg | 62.3 deg |
+| stability_buffer | at least 45 deg | 63.2 deg | 64.3 deg | 61.1 deg |
+| bias_startup | at most 500 us | 18.0 us | 21.9 us | 14.1 us |
+| feedback_resistance_min, _max (own rows) | 0.2 to 10 TOhm | 0.62 to 1.24 TOhm | 0.86 to 2.13 TOhm | 0.86 to 2.11 TOhm |
+| plate_conductance_min, _max (own rows) | 0.1 to 1 pS | 0.254 pS | 0.162 pS | 0.948 pS |
+| comparator_hysteresis (own row) | 2 to 4 mV | 3.00 mV | 2.40 mV | 2.85 mV |
 | comparator_edges (own row) | 1 edge | 1 | 1 | 1 |
-| reset_pulse_gc, _restart, _tm (own rows) | 20 to 150 us | RP_TT us | RP_SC us | RP_FH us |
-| reset_pulse_late_10ns, _100ns, _1us (own rows) | 20 to 150 us | RL_TT us | RL_SC us | RL_FH us |
-| reset_release_fast_ramp (own row) | at most 2000 us | RR_TT us | RR_SC us | RR_FH us |
-| reset_stage1_lead (own row) | at least 10 us | RS_TT us | RS_SC us | RS_FH us |
-| reset_wup_held (own row) | at most 100 mV | RW_TT mV | RW_SC mV | RW_FH mV |
-| powerup_wake, powerup_quiet (own rows) | 500 us, 0 edges | PU_TT | PU_SC | PU_FH |
+| reset_pulse_gc, _restart, _tm (own rows) | 20 to 150 us | 66.8, 67.3, 67.1 us | 108.6, 109.1, 109.1 us | 45.0, 45.3, 45.0 us |
+| reset_pulse_late_10ns, _100ns, _1us (own rows) | 20 to 150 us | 67.3, 67.3, 66.8 us | 109.1, 109.1, 108.5 us | 45.3, 45.3, 45.0 us |
+| reset_release_fast_ramp (own row) | at most 2000 us | 723 us | 1312 us | 462 us |
+| reset_stage1_lead (own row) | at least 10 us | 19.2 us | 21.7 us | 16.8 us |
+| reset_wup_held (own row) | at most 100 mV | 0.62 mV | 3.03 mV | 1.20 mV |
+| powerup_wake, powerup_quiet (own rows) | 500 us, 0 edges | 1.0 us, 1 | 1.0 us, 1 | none |
 | powerup_wake_fast_ramp, powerup_quiet_fast_ramp (own rows) | 500 us, 0 edges | none | none | none |
 | gainstep_threshold, gainstep_mismatch (own rows) | at most 2 dB | none | none | none |
-| tmstep_output (own row) | at most 0.5 VTH | TP_TT | TP_SC | TP_FH |
+| tmstep_output (own row) | at most 0.5 VTH | 4.07 VTH | 4.30 VTH | 3.72 VTH |
 | tmfall_output (own row) | at most 0.5 VTH | none | none | none |
 | model_gain, controller and flow rows | | not built | | |
 
@@ -87,17 +90,26 @@ times VTH at the PGA output, and the gain-step and TM-fall benches see no
 pulse.
 
 The drawn first stage has a configuration of its own, signoff/pga_stage1.toml,
-which ends SIGNOFF PASS in RUNNAME2 (DRC, LVS, extraction, the planted layout
+which ended SIGNOFF PASS in run G (DRC, LVS, extraction, the planted layout
 fault).
 
 Two longer runs are make targets outside the sign-off, and their results are
 recorded here. `make overload` applies a burst 20 dB above the highest
 threshold at GC = 15 for 3 ms and reads the chain at RC = 0 for 10 ms after
-it. OVERLOADTEXT The specification has no row for recovery from overload, so
+it. WUP is released 4.8, 7.7 and 2.9 us after the burst at tt, slow_cold
+and fast_hot, with no later edge. The PGA output offset does not return
+below 3 mV within the 10 ms of the run at any corner: it is 5.3, 3.3 and
+11.0 mV 0.5 ms after the burst and 15.1, 5.4 and 25.7 mV 10 ms after it,
+as the pseudo-resistors' middle nodes relax. The specification has no row for recovery from overload, so
 this is stated as a characteristic. `make crossings` runs the startup,
 follower, stage1 and stability benches at slow_cold with 1.32 V, fast_hot
 with 1.08 V, and each transistor corner against the opposite passive corner.
-CROSSINGSTEXT
+Fifteen of the sixteen runs give their figures and meet their rows (lowest
+phase margin 60.4 deg for the test buffer and 62.7 deg for a common-mode
+loop, stage 1 gain within
+0.102 dB, plate conductance 0.21 to 0.93 pS). The follower bench at
+slow_cold with 1.32 V falls back to a transient operating point, which is
+open.
 
 The main function at tt is shown below: silence, then a burst 6 dB above
 the threshold at GC = RC = 8, with WUP rising within the first half period.
