@@ -26,11 +26,12 @@ through on-chip capacitors and buffers one internal node to ATEST.
 ## 1 Results
 
 The table below gives every row of the specification at the three corners,
-from run I, a whole `signoff run` of commit a5e58da on this machine, with
-the gain bench at slow_cold and the wake bench at slow_cold taken from
-`signoff sim` runs after their starting levels and integration order were
-mended. The first PGA stage is extracted from its layout and every other
-block is schematic, with the kit's junction areas and estimated wire loads.
+from run J, the `.ci/run` of a clean clone of commit 9e53eb2 with an empty
+HOME. It ended SIGNOFF OPEN for nutwake and SIGNOFF PASS for pga_stage1 in
+34.7 minutes of wall time on eight cores, with 241 CPU minutes for the
+nutwake sign-off against a budget of 180 (signoff/pending). The first PGA
+stage is extracted from its layout and every other block is schematic, with
+the kit's junction areas and estimated wire loads.
 No figure comes from the model, which is not built yet. "none" means that
 the run gave no figure. Every row with a miss or a "none" is in
 signoff/pending with its reason.
@@ -43,7 +44,7 @@ signoff/pending with its reason.
 | thd (800 mVpp, GC = 15) | at most -40 dBc | -59.8 dBc | -75.4 dBc | -55.9 dBc |
 | noise (.noise estimate) | at most 25 uVrms | 18.9 uVrms | 17.3 uVrms | 21.5 uVrms |
 | threshold_error | at most 2 dB | 0.305 dB | 0.216 dB | 0.483 dB |
-| threshold_mismatch (20 samples at tt) | at most 2 dB | 0.347 to 1.363 (20 samples) dB | | |
+| threshold_mismatch (20 samples at tt) | at most 2 dB | 0.347 to 1.363 dB | | |
 | threshold_bench_error (own row) | at most 0.05 dB | 0.029 dB | 0.039 dB | 0.034 dB |
 | wake_delay (lowest, highest threshold) | at most 500 us | 112.0, 95.1 us | 119.7, 98.8 us | 110.4, 94.0 us |
 | wake_false (lowest, highest threshold) | 0 edges | 0, 0 | 0, 0 | 0, 0 |
@@ -90,7 +91,7 @@ times VTH at the PGA output, and the gain-step and TM-fall benches see no
 pulse.
 
 The drawn first stage has a configuration of its own, signoff/pga_stage1.toml,
-which ended SIGNOFF PASS in run G (DRC, LVS, extraction, the planted layout
+which ends SIGNOFF PASS in run J (DRC, LVS, extraction, the planted layout
 fault).
 
 Two longer runs are make targets outside the sign-off, and their results are
@@ -99,21 +100,22 @@ threshold at GC = 15 for 3 ms and reads the chain at RC = 0 for 10 ms after
 it. WUP is released 4.8, 7.7 and 2.9 us after the burst at tt, slow_cold
 and fast_hot, with no later edge. The PGA output offset does not return
 below 3 mV within the 10 ms of the run at any corner: it is 5.3, 3.3 and
-11.0 mV 0.5 ms after the burst and 15.1, 5.4 and 25.7 mV 10 ms after it,
-as the pseudo-resistors' middle nodes relax. The specification has no row for recovery from overload, so
-this is stated as a characteristic. `make crossings` runs the startup,
+11.0 mV 0.5 ms after the burst and 15.1, 5.4 and 25.7 mV 10 ms after it.
+The specification has no row for recovery from overload, so this is stated
+as a characteristic. `make crossings` runs the startup,
 follower, stage1 and stability benches at slow_cold with 1.32 V, fast_hot
 with 1.08 V, and each transistor corner against the opposite passive corner.
 Fifteen of the sixteen runs give their figures and meet their rows (lowest
 phase margin 60.4 deg for the test buffer and 62.7 deg for a common-mode
-loop, stage 1 gain within
-0.102 dB, plate conductance 0.21 to 0.93 pS). The follower bench at
-slow_cold with 1.32 V falls back to a transient operating point, which is
-open.
+loop, stage 1 gain within 0.102 dB, plate conductance 0.21 to 0.93 pS). The
+follower bench at slow_cold with 1.32 V falls back to a transient operating
+point, which is open. Both make targets ran on the circuits of run J, whose
+design files are unchanged since commit a5e58da.
 
 The main function at tt is shown below: silence, then a burst 6 dB above
 the threshold at GC = RC = 8, with WUP rising within the first half period.
-The plot is written by `make demo` (tools/plot_function.py) from that bench.
+The plot is written by `make demo` (tools/plot_function.py) from that bench,
+here in run J.
 
 ![Whole chain at tt](doc/function_tt.png)
 
