@@ -329,7 +329,8 @@ the revised plan was built, and are kept here because they change the plan.
        of four thick-oxide switches, closed in test mode, joins each gate to
        its bottom plates, and each plate has four feedback pseudo-resistors
        in series to VSS. The chain fixture starts Newton from the bias,
-       stage 1 and plate levels (design failures, section 6).
+       stage 1 and plate levels (design failures, section 6). The follower
+       bench at ss, 1.32 V, -40 C still falls back, which is open.
      - every chain bench's operating point at every corner and sample
        (tools/op_check.py), and the follower bench in make crossings.
    * - 26
