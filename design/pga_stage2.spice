@@ -120,14 +120,14 @@ XCwgn   gaten vss  cparasitic c=5f
 
 * ---------------------------------------------------------------- p side
 XCbp    bp    vgp    cap_cmim w={side} l={side}
-XMspn   bp    en     outn   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMspn   bp    en     outn   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1   ; least size, the plate side is driven
 XMspp   bp    enb    outn   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMrpn   bp    enb    vcmref vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMrpp   bp    en     vcmref vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * ---------------------------------------------------------------- n side
 XCbn    bn    vgn    cap_cmim w={side} l={side}
-XMsnn   bn    en     outp   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMsnn   bn    en     outp   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1   ; least size, the plate side is driven
 XMsnp   bn    enb    outp   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMrnn   bn    enb    vcmref vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMrnp   bn    en     vcmref vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1

@@ -56,7 +56,7 @@ XRpn_c   pn_2    pn_3    pn_mc   pgate  vss   feedback_resistor
 XRpn_d   pn_3    vss     pn_md   pgate  vss   feedback_resistor
 XMpsrc   pgate   vbpr    vdd     vdd    sg13_hv_pmos w=0.5u l=4u  ng=1    ; one unit
 XMprep   pgate   pgate   vss     vss    sg13_hv_nmos w=200u l=0.5u ng=20  ; 200 squares, as resistor_drive
-XCpgate  pgate   vss     cparasitic c=5f
+XCpgate  pgate   vss     cparasitic c=5f                              ; estimate, gate line to eight stacks
 
 * ---------------------------------------------------------------- injection plate
 * The top plate follows TINJ in test mode and is held at VSS, the tone's DC

@@ -392,3 +392,12 @@ the revised plan was built, and are kept here because they change the plan.
        the change.
      - decode testbench and reset_late bench (rows reset_pulse_late_10ns,
        reset_pulse_late_100ns and reset_pulse_late_1us).
+
+In rows 24 to 31 the failing cases' figures are those of the review, from
+the CI run of commit 15b5242 and from its reading of the plan. The figures
+of the fixes are schematic figures with the first stage extracted, from
+run J, the `.ci/run` of a clean clone of commit 9e53eb2, except the 4 ns
+case of row 31 and the 245 and 165 kHz crossovers of row 26, which come
+from a `signoff sim` run of the reset_late bench and ngspice decks of stage
+2's loop at fast_hot.
+

@@ -385,8 +385,12 @@ Crossing logs overwritten
 
 The reset block was first built on a branch, outside the chain, and its
 first cut kept latched copies of GC and TM, taken at the end of each pulse.
-Figures of this section come from `signoff sim` runs at the corner named,
-unless run H is named. The crossings are those of `make crossings`.
+Figures of this section are schematic figures with the first stage
+extracted. They come from `signoff sim` runs at the corner named, or from
+operating-point copies of those runs' decks in ngspice, unless a run is
+named. Run H is the `.ci/run` of the branch described below, run I a whole
+`signoff run` of commit a5e58da, and the crossings are those of
+`make crossings` on the same circuits.
 
 Latched copies metastable at DC
    With reload low the copies were closed latches, so the DC problem had a
@@ -518,8 +522,8 @@ Operating points that moved between corners
 
 Reset block in the chain at fast_hot
    With the starting levels above, the follower bench solved at every corner
-   and crossing, but in the whole sign-off run of this revision the gain
-   bench fell back at fast_hot (GC = 0 and 2 of the 16 codes) and slow_cold,
+   and crossing, but in a whole `signoff run` of commit 526808a, stopped
+   after its first benches, the gain bench fell back at fast_hot (GC = 0 and 2 of the 16 codes) and slow_cold,
    and noise and thd at fast_hot. The same benches at fast_hot with the reset
    block replaced by ties solved. In an operating-point copy of the failing
    gain run, replacing the five late copies by wires solved it, while ideal
@@ -574,17 +578,17 @@ Threshold trips at four ramp rates
    slow_cold on the fastest ramp. The deck runs at 10.
 
 Gain bench at GC = 15 at slow_cold
-   Without the reset block, the gain bench at slow_cold fell back to a
-   transient operating point at GC = 15 alone, with every other code solved.
-   Starting levels for stage 2's outputs and virtual grounds, skipping the
+   In run I, without the reset block, the gain bench at slow_cold fell back
+   to a transient operating point at GC = 15 alone, with every other code
+   solved. Starting levels for stage 2's outputs and virtual grounds, skipping the
    first Newton solve, or starting levels for the bank's switched plates each
    solved it in an operating-point copy. The gain bench starts the bank's
    plates at the outputs' level.
 
 Wake run at the highest threshold at slow_cold
-   The wake run at GC = 0, RC = 15 at slow_cold stopped at 1.92 ms with a too
-   small time step on micp under second-order Gear. At first order it runs
-   through at every corner.
+   In run I the wake run at GC = 0, RC = 15 at slow_cold stopped at 1.92 ms
+   with a too small time step on micp under second-order Gear. At first
+   order it runs through at every corner (run J).
 
 Follower bench at 1.32 V and -40 C
    With the reset block outside the chain and stage 2's new sense pair, the
@@ -592,4 +596,19 @@ Follower bench at 1.32 V and -40 C
    stepping fail at their first step. In the netlists before, it solved with
    three plate resistors and failed with four. Open, listed in
    signoff/pending.
+
+Trip windows and shared starting levels
+   The trips deck's ramp windows, cut from 0.03 to 0.015 VTH beyond the
+   readings, stopped four transients at RC = 14 at slow_cold with a too
+   small time step on the comparator output and lost a rising edge, and the
+   bench error of a mismatch sample rose to 0.0485 dB. The windows stay at
+   0.03 VTH. What a sample costs was cut instead by solving the nominal
+   starting levels once per corner, from about 6.5 to 5.5 CPU minutes, short
+   of the 4 minutes that the CPU budget needs.
+
+Falling trips beside the other comparator's edge
+   Both comparators share the threshold lines, so a falling trip moved by up
+   to about 0.02 dB with whether the other comparator switched at the same
+   moment, which the bench error does not show. In the chip the two never
+   trip together.
 

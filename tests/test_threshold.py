@@ -2,6 +2,7 @@
 # test_threshold.py    tests of the threshold bench runner
 # -----------------------------------------------------------------------------
 
+import contextlib
 import math
 import re
 import sys
@@ -12,6 +13,25 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 
 import threshold  # noqa: E402
+
+
+@contextlib.contextmanager
+def solved_levels_stub(record):
+    """threshold.simulate replaced: each deck is recorded and any node dump
+    it asks for reads a = 0.5."""
+    def simulate(name, text, folder, header, netlist):
+        record(name, text, header)
+        match = re.search(r"print all > (\S+)", text)
+        if match:
+            (folder / match[1]).write_text("a = 0.5\n")
+        return {}
+
+    original = threshold.simulate
+    threshold.simulate = simulate
+    try:
+        yield
+    finally:
+        threshold.simulate = original
 
 LOG = """Circuit: chain
 offset_mv_gc0 = -1.25
@@ -221,25 +241,16 @@ class ChainByCode(unittest.TestCase):
     def run_chain(self, nominal):
         decks = {}
 
-        def simulate(name, text, folder, header, netlist):
+        def record(name, text, header):
             decks[name] = (text, str(header))
-            match = re.search(r"print all > (\S+)", text)
-            if match:
-                (folder / match[1]).write_text("a = 0.5\n")
-            return {}
 
-        original = threshold.simulate
-        threshold.simulate = simulate
-        try:
-            with tempfile.TemporaryDirectory() as root:
-                folder = Path(root, "tt_sample_1")
-                folder.mkdir()
-                (folder / "own.spice").write_text("* tt sample 1\n")
-                (folder / "cells.spice").write_text("cells\n")
-                threshold.chain_by_code(self.CHAIN, nominal, folder, str(folder / "own.spice"),
-                                        folder / "cells.spice")
-        finally:
-            threshold.simulate = original
+        with solved_levels_stub(record), tempfile.TemporaryDirectory() as root:
+            folder = Path(root, "tt_sample_1")
+            folder.mkdir()
+            (folder / "own.spice").write_text("* tt sample 1\n")
+            (folder / "cells.spice").write_text("cells\n")
+            threshold.chain_by_code(self.CHAIN, nominal, folder, str(folder / "own.spice"),
+                                    folder / "cells.spice")
         return decks
 
     def test_each_code_starts_from_the_deck_node_sets(self):
@@ -268,36 +279,25 @@ class ChainByCode(unittest.TestCase):
 class SharedStartLevels(unittest.TestCase):
     def test_runs_of_one_corner_share_the_nominal_solution(self):
         solved = []
-
-        def simulate(name, text, folder, header, netlist):
-            solved.append(name)
-            match = re.search(r"print all > (\S+)", text)
-            (folder / match[1]).write_text("a = 0.5\n")
-            return {}
-
-        original = threshold.simulate
-        threshold.simulate = simulate
-        try:
-            with tempfile.TemporaryDirectory() as root:
-                runs = []
-                for name, header in (("tt", "* tt\n.option reltol=1e-4\n"),
-                                     ("tt_sample_1", "* tt sample 1\n.option seed=1 reltol=1e-4\n"),
-                                     ("tt_sample_2", "* tt sample 2\n.option seed=2 reltol=1e-4\n")):
-                    folder = Path(root, name)
-                    folder.mkdir()
-                    (folder / "header.spice").write_text(header)
-                    (folder / "cells.spice").write_text("cells\n")
-                    runs.append(threshold.start_levels("start", "R1 a 0 1k", folder,
-                                                       folder / "header.spice",
-                                                       folder / "cells.spice"))
-                other = Path(root, "slow_cold")
-                other.mkdir()
-                (other / "header.spice").write_text("* slow_cold\n.temp -40\n")
-                (other / "cells.spice").write_text("cells\n")
-                threshold.start_levels("start", "R1 a 0 1k", other, other / "header.spice",
-                                       other / "cells.spice")
-        finally:
-            threshold.simulate = original
+        with solved_levels_stub(lambda name, text, header: solved.append(name)), \
+                tempfile.TemporaryDirectory() as root:
+            runs = []
+            for name, header in (("tt", "* tt\n.option reltol=1e-4\n"),
+                                 ("tt_sample_1", "* tt sample 1\n.option seed=1 reltol=1e-4\n"),
+                                 ("tt_sample_2", "* tt sample 2\n.option seed=2 reltol=1e-4\n")):
+                folder = Path(root, name)
+                folder.mkdir()
+                (folder / "header.spice").write_text(header)
+                (folder / "cells.spice").write_text("cells\n")
+                runs.append(threshold.start_levels("start", "R1 a 0 1k", folder,
+                                                   folder / "header.spice",
+                                                   folder / "cells.spice"))
+            other = Path(root, "slow_cold")
+            other.mkdir()
+            (other / "header.spice").write_text("* slow_cold\n.temp -40\n")
+            (other / "cells.spice").write_text("cells\n")
+            threshold.start_levels("start", "R1 a 0 1k", other, other / "header.spice",
+                                   other / "cells.spice")
         self.assertEqual(solved, ["start", "start"])
         self.assertEqual(runs, [".nodeset v(a)=0.5\n"] * 3)
 

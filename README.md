@@ -180,10 +180,11 @@ reference in design/resistor_bias.spice). It holds 1.2 to 2.1 TOhm at tt and
 slow_cold, so every virtual ground has a DC level set by the circuit, with
 gmin at 1e-15 and no shunt. Stage 2 has its own drive with half the replica
 width (0.6 to 0.9 TOhm), because at fast_hot the stacks' junction leakage
-otherwise matches their channel current. The chain fixture (benches/chip.inc)
-starts Newton from the levels of the gates, the test path's plates, the bias
-lines and both stages, which are released before the operating point is
-solved. Every chain operating point of the sign-off converges at every corner
+otherwise matches their channel current (figures of run J). The chain
+fixture (benches/chip.inc) starts Newton from the levels of the gates, the
+test path's plates, the bias lines and both stages, which are released
+before the operating point is solved. Every chain operating point of the
+sign-off converges at every corner
 and in every mismatch sample, and tools/op_check.py refuses any run whose
 operating point fell back to a transient one. One crossing still falls back
 (signoff/pending).
@@ -192,4 +193,4 @@ The test path keeps every MIM top plate on a driven node. In test mode a
 stack of four thick-oxide switches joins each follower gate to the bottom
 plates of its injection and shunt capacitors. Otherwise the stack is open
 and each plate node rests on four feedback pseudo-resistors in series to VSS
-(0.16 to 0.95 pS over the corners).
+(0.16 to 0.95 pS over the corners in run J).
