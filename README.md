@@ -29,7 +29,9 @@ The table below gives every row of the specification at the three corners,
 from run J, the `.ci/run` of a clean clone of commit 9e53eb2 with an empty
 HOME. It ended SIGNOFF OPEN for nutwake and SIGNOFF PASS for pga_stage1 in
 34.7 minutes of wall time on eight cores, with 241 CPU minutes for the
-nutwake sign-off against a budget of 180 (signoff/pending). The first PGA
+nutwake sign-off against a budget of 180 (signoff/pending). Run K, the
+same on commit aa0f572, which changes only comments, tests and documents,
+gave the same figures in 31.9 minutes and 220.5 CPU minutes. The first PGA
 stage is extracted from its layout and every other block is schematic, with
 the kit's junction areas and estimated wire loads.
 No figure comes from the model, which is not built yet. "none" means that
