@@ -392,6 +392,12 @@ the revised plan was built, and are kept here because they change the plan.
        the change.
      - decode testbench and reset_late bench (rows reset_pulse_late_10ns,
        reset_pulse_late_100ns and reset_pulse_late_1us).
+   * - 32
+     - The README gave no VREF, ATEST load or test-mode design value, so a
+       good part could be rejected at test.
+     - minor
+     - The README states all three.
+     - testmode and stability benches.
 
 In rows 24 to 31 the failing cases' figures are those of the review, from
 the CI run of commit 15b5242 and from its reading of the plan. The figures

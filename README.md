@@ -6,10 +6,13 @@ raises the interrupt WUP when sound crosses a programmable level. A thick-oxide
 PMOS source-follower pair buffers the microphone, two capacitive-feedback
 stages amplify by 40 to 52 dB in 16 steps of 0.8 dB (GC[3:0]), and two window
 comparators compare the output with ±VTH from an rppd ladder on the reference
-VREF (RC[3:0], 80 to 400 mV in 16 equal-dB steps). Gain is set by capacitor
-ratios and thresholds by resistor ratios, so the input-referred threshold,
-0.2 to 4 mV peak, depends on ratios only. A test mode injects a tester tone
-through on-chip capacitors and buffers one internal node to ATEST.
+VREF. VREF is 0.9 V nominal and draws 0.5 uA, and every figure in this
+document is taken at VREF = 0.9 V. RC[3:0] sets VTH from 80 to 400 mV at
+VREF = 0.9 V in 16 equal-dB steps. Gain is set by capacitor ratios and
+thresholds by resistor ratios and VREF. The input-referred threshold, 0.2 to
+4 mV peak at VREF = 0.9 V, scales with VREF and otherwise depends on ratios
+only. VREF also sets the common-mode levels of both stages, VCM1 at 2/9 and
+VCMREF at 7/18 of VREF.
 
 ```
             TINJ ── TG ── Cinj ─┐   Cts ── switch ── VSS
@@ -22,6 +25,19 @@ through on-chip capacitors and buffers one internal node to ATEST.
   VREF ── rppd ladder ── tap mux (VTHP, VTHN), VCMREF, VCM1 ─────────────┘
   bias (constant-gm, start-up) ── all blocks      TM, ASEL ── test mux ── buffer ── ATEST
 ```
+
+In test mode (TM = 1) a tester tone on TINJ is injected through on-chip
+capacitors, and ASEL[1:0] selects one internal node for the buffer to ATEST.
+ATEST is specified for a load of 20 pF in parallel with 1 MOhm. At GC = 0 and
+ASEL = 0 (OUTP alone) the design value on ATEST is
+
+    TINJ × Cinj/(Cinj + Cts + 1 pF) × 0.98 × 100 / 2
+
+with Cinj = 300 fF, Cts = 2 pF and the 1 pF of the benches' microphone on
+each follower gate. The factors are the divider at the gate, the follower's
+designed gain, the PGA gain at GC = 0 and the half of the differential
+output that OUTP carries. The test_mode row holds ATEST within 1 dB of this
+value under these conditions.
 
 ## 1 Results
 
@@ -50,7 +66,7 @@ signoff/pending with its reason.
 | threshold_bench_error (own row) | at most 0.05 dB | 0.029 dB | 0.039 dB | 0.034 dB |
 | wake_delay (lowest, highest threshold) | at most 500 us | 112.0, 95.1 us | 119.7, 98.8 us | 110.4, 94.0 us |
 | wake_false (lowest, highest threshold) | 0 edges | 0, 0 | 0, 0 | 0, 0 |
-| test_mode | at most 1 dB | 0.328 dB | 0.020 dB | 0.752 dB |
+| test_mode (GC = 0, ASEL = 0, against TINJ × Cinj/(Cinj + Cts + 1 pF) × 0.98 × 100 / 2) | at most 1 dB | 0.328 dB | 0.020 dB | 0.752 dB |
 | supply_current | at most 18 uA | 12.2 uA | | |
 | bias_corner | at most 1 Hz | 0.00209 Hz | 0.001 Hz | 0.263 Hz |
 | function_typical, function_quiet_typical | 500 us, 0 edges | 101.8 us, 0 | | |
@@ -58,7 +74,7 @@ signoff/pending with its reason.
 | stability_stage1 | at least 45 deg | 74.6 deg | 76.0 deg | 73.5 deg |
 | stability_stage2 | at least 45 deg | 67.2 deg | 69.3 deg | 64.9 deg |
 | stability_cmfb | at least 45 deg | 64.0 deg | 67.9 deg | 62.3 deg |
-| stability_buffer | at least 45 deg | 63.2 deg | 64.3 deg | 61.1 deg |
+| stability_buffer (ATEST loaded by 20 pF in parallel with 1 MOhm) | at least 45 deg | 63.2 deg | 64.3 deg | 61.1 deg |
 | bias_startup | at most 500 us | 18.0 us | 21.9 us | 14.1 us |
 | feedback_resistance_min, _max (own rows) | 0.2 to 10 TOhm | 0.62 to 1.24 TOhm | 0.86 to 2.13 TOhm | 0.86 to 2.11 TOhm |
 | plate_conductance_min, _max (own rows) | 0.1 to 1 pS | 0.254 pS | 0.162 pS | 0.948 pS |
