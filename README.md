@@ -7,12 +7,11 @@ PMOS source-follower pair buffers the microphone, two capacitive-feedback
 stages amplify by 40 to 52 dB in 16 steps of 0.8 dB (GC[3:0]), and two window
 comparators compare the output with ±VTH from an rppd ladder on the reference
 VREF. VREF is 0.9 V nominal and draws 0.5 uA, and every figure in this
-document is taken at VREF = 0.9 V. RC[3:0] sets VTH from 80 to 400 mV at
-VREF = 0.9 V in 16 equal-dB steps. Gain is set by capacitor ratios and
-thresholds by resistor ratios and VREF. The input-referred threshold, 0.2 to
-4 mV peak at VREF = 0.9 V, scales with VREF and otherwise depends on ratios
-only. VREF also sets the common-mode levels of both stages, VCM1 at 2/9 and
-VCMREF at 7/18 of VREF.
+document is taken at VREF = 0.9 V. There RC[3:0] sets VTH from 80 to 400 mV
+in 16 equal-dB steps, an input-referred threshold of 0.2 to 4 mV peak. Gain
+is set by capacitor ratios. The thresholds scale with VREF and otherwise
+depend on resistor ratios only. VREF also sets the common-mode levels of
+both stages, VCM1 at 2/9 and VCMREF at 7/18 of VREF.
 
 ```
             TINJ ── TG ── Cinj ─┐   Cts ── switch ── VSS
